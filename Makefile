@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------------
+# Makefile  builds netlists and logic, runs the tests
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl test tcltest signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem wants its own folder in HOME and a memory undo buffer when many
+# netlists start at once
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+rtl: build/ulliq_sar.vvp
+
+build/ulliq_sar.vvp: rtl/ulliq_sar.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+test: all tcltest signoff
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in signoff/ulliq.toml signoff/blocks.toml; do \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+clean:
+	rm -rf build
