@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# waveform.test  tests of the waveform measurements
+# ------------------------------------------------------------------------------
+package require tcltest 2.5
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= $tolerance}
+}}}
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set times [grid 0.0 4e-9 1e-12]
+
+# ------------------------------------------------------------------------------
+# Fundamental
+# ------------------------------------------------------------------------------
+
+test fundamental-amplitude {amplitude of a known sine, 0.3 V not 0.6 V} -body {
+    lindex [waveform::fundamental $times [sine $times 0.3 3.5e9 30.0] 3.5e9 0.0 [expr {10 / 3.5e9}]] 0
+} -match near -result {0.3 0.001}
+
+test fundamental-double {twice the amplitude reads twice} -body {
+    lindex [waveform::fundamental $times [sine $times 0.6 3.5e9 30.0] 3.5e9 0.0 [expr {10 / 3.5e9}]] 0
+} -match near -result {0.6 0.002}
+
+test fundamental-phase {phase of a known sine} -body {
+    lindex [waveform::fundamental $times [sine $times 0.3 3.5e9 30.0] 3.5e9 0.0 [expr {10 / 3.5e9}]] 1
+} -match near -result {30.0 0.05}
+
+test fundamental-negative-phase {negative phase keeps its sign} -body {
+    lindex [waveform::fundamental $times [sine $times 0.3 3.5e9 -60.0] 3.5e9 0.0 [expr {10 / 3.5e9}]] 1
+} -match near -result {-60.0 0.05}
+
+test fundamental-offset {a DC offset does not move the fundamental} -body {
+    lindex [waveform::fundamental $times [sine $times 0.3 3.5e9 30.0 0.8] 3.5e9 0.0 [expr {10 / 3.5e9}]] 0
+} -match near -result {0.3 0.001}
+
+test fundamental-outside {a window beyond the waveform fails} -body {
+    waveform::fundamental $times [sine $times 0.3 3.5e9 0.0] 3.5e9 0.0 5e-9
+} -returnCodes error -match glob -result {*outside*}
+
+# ------------------------------------------------------------------------------
+# Phase error and imbalance
+# ------------------------------------------------------------------------------
+
+test phase-quadrature {Q leading I by 90 degrees reads zero} -body {
+    waveform::phase_error 10.0 100.0
+} -match near -result {0.0 1e-9}
+
+test phase-late {Q at 95 degrees reads 5} -body {
+    waveform::phase_error 0.0 95.0
+} -match near -result {5.0 1e-9}
+
+test phase-early {Q at 85 degrees reads 5} -body {
+    waveform::phase_error 0.0 85.0
+} -match near -result {5.0 1e-9}
+
+test phase-swapped {a swapped Q reads 180} -body {
+    waveform::phase_error 0.0 -90.0
+} -match near -result {180.0 1e-9}
+
+test phase-wrap {phases either side of the wrap read 3} -body {
+    waveform::phase_error 179.0 -88.0
+} -match near -result {3.0 1e-9}
+
+test phase-from-waveforms {I and Q sines give their known phase error} -body {
+    set stop [expr {10 / 3.5e9}]
+    set i [lindex [waveform::fundamental $times [sine $times 0.4 3.5e9 -20.0] 3.5e9 0.0 $stop] 1]
+    set q [lindex [waveform::fundamental $times [sine $times 0.4 3.5e9 73.0] 3.5e9 0.0 $stop] 1]
+    waveform::phase_error $i $q
+} -match near -result {3.0 0.05}
+
+test imbalance-order-one {Q twice I reads 6.02 dB} -body {
+    waveform::imbalance 0.2 0.4
+} -match near -result {6.0206 0.001}
+
+test imbalance-order-two {I twice Q reads 6.02 dB} -body {
+    waveform::imbalance 0.4 0.2
+} -match near -result {6.0206 0.001}
+
+test imbalance-zero {a dead output fails} -body {
+    waveform::imbalance 0.4 0.0
+} -returnCodes error -result {zero amplitude}
+
+# ------------------------------------------------------------------------------
+# Events and averages
+# ------------------------------------------------------------------------------
+
+test crossing-rise {rising crossing of a step} -body {
+    waveform::crossing {0 1 2 3} {0 0 1 1} 0.5 rise
+} -match near -result {1.5 1e-12}
+
+test crossing-fall-not-rise {a falling edge is not taken as rising} -body {
+    waveform::crossing {0 1 2 3 4 5} {1 1 0 0 1 1} 0.5 rise
+} -match near -result {3.5 1e-12}
+
+test crossing-fall {falling crossing} -body {
+    waveform::crossing {0 1 2 3 4 5} {1 1 0 0 1 1} 0.5 fall
+} -match near -result {1.5 1e-12}
+
+test crossing-none {no crossing fails} -body {
+    waveform::crossing {0 1 2 3} {0 0 0 0} 0.5 rise
+} -returnCodes error -match glob -result {no rise crossing*}
+
+test zero-crossings-count {ten rising zero crossings in ten periods} -body {
+    llength [waveform::zero_crossings $times [sine $times 1.0 2.5e9 -60.0] 0.0 4e-9]
+} -result 10
+
+test average-known {average of a ramp from 0 to 2} -body {
+    waveform::average {0 1 2} {0 1 2} 0 2
+} -match near -result {1.0 1e-12}
+
+test average-short {a window past the end fails} -body {
+    waveform::average {0 1 2} {0 1 2} 0 3
+} -returnCodes error -match glob -result {*ends before*}
+
+test peak-to-peak-known {peak to peak of a sine} -body {
+    waveform::peak_to_peak $times [sine $times 0.25 2.5e9 0.0] 0.0 4e-9
+} -match near -result {0.5 1e-4}
+
+# ------------------------------------------------------------------------------
+# Table input
+# ------------------------------------------------------------------------------
+
+test table-missing {a missing file fails} -body {
+    waveform::read_table [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test table-garbled {a garbled number fails} -body {
+    waveform::read_table [file join $cases garbled_table.txt]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test table-short-line {a line with a field missing fails} -body {
+    waveform::read_table [file join $cases short_line_table.txt]
+} -returnCodes error -match glob -result {*fields, not 3*}
+
+test table-empty {a header without data fails} -body {
+    waveform::read_table [file join $cases empty_table.txt]
+} -returnCodes error -match glob -result {*holds no data*}
+
+test table-columns {a good table reads by column} -body {
+    waveform::column [waveform::read_table [file join $cases small_table.txt]] v(b)
+} -result {0.5 0.25 -1e-3}
+
+test table-no-column {an absent column fails} -body {
+    waveform::column [waveform::read_table [file join $cases small_table.txt]] v(c)
+} -returnCodes error -result {waveform has no column v(c)}
+
+cleanupTests
