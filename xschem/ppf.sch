@@ -69,3 +69,8 @@ C {lab_pin.sym} 240 10 0 0 {name=l34 lab=VB_PPF}
 C {sg13g2_pr/rppd.sym} 340 -20 0 0 {name=RBN w=0.5e-6 l=8e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 -50 0 0 {name=l35 lab=IN_N}
 C {lab_pin.sym} 340 10 0 0 {name=l36 lab=VB_PPF}
+T {R = 500 ohm, C = 90 fF with the shunt and load: centre near 3.5 GHz} 200 -130 0 0 0.2 0.2 {}
+T {rppd 2/3.6 um: wide for matching, about 500 ohm} 200 -150 0 0 0.2 0.2 {}
+T {shunt 4/0.4 um: L from the ss -40 C threshold sweep, W sets the +/-8 degree span} 600 -150 0 0 0.2 0.2 {}
+T {cmim 8.5 x 8.5 um: about 75 fF, the rest of C is shunt and limiter input} 600 -130 0 0 0.2 0.2 {}
+T {bias rppd 0.5/8 um: about 16 kohm, 30 times R so the drive is barely loaded} 200 40 0 0 0.2 0.2 {}
