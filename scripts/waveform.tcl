@@ -4,8 +4,8 @@
 package require Tcl 8.6
 
 namespace eval waveform {
-    namespace export read_table column crossing fundamental phase_error \
-        imbalance average peak_to_peak zero_crossings
+    namespace export read_table column crossing fundamental phase_offset \
+        phase_error phase_modulation imbalance average peak_to_peak zero_crossings
 }
 
 # ------------------------------------------------------------------------------
@@ -183,11 +183,40 @@ proc waveform::peak_to_peak {times values start stop} {
 # Quadrature figures
 # ------------------------------------------------------------------------------
 
-# abs(phase(Q) - phase(I) - 90) wrapped into 0..180, so a swapped Q reads 180.
-proc waveform::phase_error {phase_i phase_q} {
+# phase(Q) - phase(I) - 90 wrapped into -180..180, positive when Q leads by
+# more than 90 degrees
+proc waveform::phase_offset {phase_i phase_q} {
     set difference [expr {$phase_q - $phase_i - 90.0}]
-    set wrapped [expr {fmod(fmod($difference, 360.0) + 540.0, 360.0) - 180.0}]
-    return [expr {abs($wrapped)}]
+    return [expr {fmod(fmod($difference, 360.0) + 540.0, 360.0) - 180.0}]
+}
+
+# A swapped Q reads 180
+proc waveform::phase_error {phase_i phase_q} {
+    return [expr {abs([waveform::phase_offset $phase_i $phase_q])}]
+}
+
+# Half the peak-to-peak deviation in degrees of the rising zero crossings
+# from a uniform grid at frequency, over [start, stop]
+proc waveform::phase_modulation {times values frequency start stop} {
+    set crossings [waveform::zero_crossings $times $values $start $stop]
+    set count [llength $crossings]
+    if {$count < 4} {
+        error "only $count zero crossings in $start to $stop"
+    }
+    set period [expr {1.0 / $frequency}]
+    set first [lindex $crossings 0]
+    set deviations {}
+    set index 0
+    foreach t $crossings {
+        set cycles [expr {round(($t - $first) / $period)}]
+        if {$cycles != $index} {
+            error "missing zero crossing near $t"
+        }
+        lappend deviations [expr {$t - $first - $cycles * $period}]
+        incr index
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$deviations] - [tcl::mathfunc::min {*}$deviations]}]
+    return [expr {0.5 * $spread * $frequency * 360.0}]
 }
 
 proc waveform::imbalance {amplitude_i amplitude_q} {

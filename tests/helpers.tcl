@@ -4,7 +4,7 @@
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 source [file join $project scripts waveform.tcl]
-source [file join $project scripts calibrate.tcl]
+source [file join $project scripts figures.tcl]
 
 # amplitude*cos(2*pi*f*t + phase) on a uniform grid
 proc sine {times amplitude frequency phase {offset 0.0}} {

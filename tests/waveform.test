@@ -148,4 +148,45 @@ test table-no-column {an absent column fails} -body {
     waveform::column [waveform::read_table [file join $cases small_table.txt]] v(c)
 } -returnCodes error -result {waveform has no column v(c)}
 
+# ------------------------------------------------------------------------------
+# Signed phase and phase modulation
+# ------------------------------------------------------------------------------
+
+test offset-late {Q leading by 93 degrees reads +3} -body {
+    waveform::phase_offset 10.0 103.0
+} -match near -result {3.0 1e-9}
+
+test offset-early {Q leading by 87 degrees reads -3} -body {
+    waveform::phase_offset 10.0 97.0
+} -match near -result {-3.0 1e-9}
+
+# sine whose phase swings by 2 degrees at 100 MHz
+proc modulated {times frequency peak} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set depth [expr {$peak * acos(-1.0) / 180.0}]
+    lmap t $times {expr {sin($omega * $t + $depth * sin(2.0 * acos(-1.0) * 1e8 * $t))}}
+}
+
+set long_times [grid 0.0 20e-9 1e-12]
+
+test modulation-known {2 degrees of phase modulation read 2} -body {
+    waveform::phase_modulation $long_times [modulated $long_times 5e9 2.0] 5e9 0.1e-9 20e-9
+} -match near -result {2.0 0.05}
+
+test modulation-double {4 degrees read twice 2} -body {
+    waveform::phase_modulation $long_times [modulated $long_times 5e9 4.0] 5e9 0.1e-9 20e-9
+} -match near -result {4.0 0.1}
+
+test modulation-clean {a clean sine reads zero} -body {
+    waveform::phase_modulation $long_times [modulated $long_times 5e9 0.0] 5e9 0.1e-9 20e-9
+} -match near -result {0.0 0.01}
+
+test modulation-dead {a flat signal fails} -body {
+    waveform::phase_modulation {0 1e-9 2e-9} {0 0 0} 5e9 0 2e-9
+} -returnCodes error -match glob -result {only 0 zero crossings*}
+
+test modulation-wrong-frequency {crossings at another frequency fail} -body {
+    waveform::phase_modulation $long_times [modulated $long_times 2.5e9 0.0] 5e9 0.1e-9 20e-9
+} -returnCodes error -match glob -result {missing zero crossing*}
+
 cleanupTests

@@ -1,0 +1,205 @@
+# ------------------------------------------------------------------------------
+# figures.test  tests of the bench figures
+# ------------------------------------------------------------------------------
+package require tcltest 2.5
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= $tolerance}
+}}}
+
+# Run of 190 ns at 3.5 GHz, DONE at 150 ns, code 41, power 20 mW
+proc run {args} {
+    set options [dict merge {done 150e-9 code 41 phase_q 91.5 amplitude_q 0.5 power 0.020 swap 0} $args]
+    dict with options {}
+    set times [concat [grid 0.0 139e-9 1e-9] [grid 140e-9 190e-9 4e-12]]
+    set amplitude_i 0.5
+    set table [dict create time $times]
+    set half_i [sine $times [expr {$amplitude_i / 2}] 3.5e9 12.0]
+    set half_q [sine $times [expr {$amplitude_q / 2}] 3.5e9 [expr {12.0 + $phase_q}]]
+    dict set table i_p [lmap v $half_i {expr {0.8 + $v}}]
+    dict set table i_n [lmap v $half_i {expr {0.8 - $v}}]
+    if {$swap} {
+        dict set table q_n [lmap v $half_q {expr {0.8 + $v}}]
+        dict set table q_p [lmap v $half_q {expr {0.8 - $v}}]
+    } else {
+        dict set table q_p [lmap v $half_q {expr {0.8 + $v}}]
+        dict set table q_n [lmap v $half_q {expr {0.8 - $v}}]
+    }
+    dict set table done [step_at $times $done 0.0 1.2]
+    foreach bit {5 4 3 2 1 0} {
+        set level [expr {($code >> $bit) & 1 ? 1.2 : 0.0}]
+        dict set table code$bit [lmap t $times {set level}]
+    }
+    dict set table power [lmap t $times {expr {$t < $done ? 0.030 : $power}}]
+    return $table
+}
+
+test calibrate-phase {a 1.5 degree error reads 1.5} -body {
+    dict get [figures::calibrate [run] 3.5e9 11e-9 1.2] phase_err_deg
+} -match near -result {1.5 0.05}
+
+test calibrate-phase-early {Q early by 1.5 degrees reads 1.5} -body {
+    dict get [figures::calibrate [run phase_q 88.5] 3.5e9 11e-9 1.2] phase_err_deg
+} -match near -result {1.5 0.05}
+
+test calibrate-swapped {a swapped Q pair reads near 180} -body {
+    dict get [figures::calibrate [run swap 1] 3.5e9 11e-9 1.2] phase_err_deg
+} -match near -result {178.5 0.05}
+
+test calibrate-imbalance {Q at 0.8 of I reads 1.94 dB} -body {
+    dict get [figures::calibrate [run amplitude_q 0.4] 3.5e9 11e-9 1.2] imbalance_db
+} -match near -result {1.938 0.01}
+
+test calibrate-done {DONE 139 ns after release} -body {
+    dict get [figures::calibrate [run] 3.5e9 11e-9 1.2] done_ns
+} -match near -result {139.0 0.01}
+
+test calibrate-code {code read MSB first} -body {
+    dict get [figures::calibrate [run code 41] 3.5e9 11e-9 1.2] code
+} -result 41
+
+test calibrate-code-other {a code with the MSB clear} -body {
+    dict get [figures::calibrate [run code 22] 3.5e9 11e-9 1.2] code
+} -result 22
+
+test calibrate-power {power after DONE, not during the search} -body {
+    dict get [figures::calibrate [run] 3.5e9 11e-9 1.2] power_mw
+} -match near -result {20.0 0.01}
+
+test calibrate-swing {swing of I is twice its amplitude} -body {
+    dict get [figures::calibrate [run] 3.5e9 11e-9 1.2] swing_i_vpp
+} -match near -result {1.0 0.005}
+
+test calibrate-no-done {a run without DONE fails} -body {
+    figures::calibrate [run done 1.0] 3.5e9 11e-9 1.2
+} -returnCodes error -match glob -result {no rise crossing*}
+
+test calibrate-late-done {DONE too late for the power window fails} -body {
+    figures::calibrate [run done 183e-9] 3.5e9 11e-9 1.2
+} -returnCodes error -match glob -result {*after DONE}
+
+# ------------------------------------------------------------------------------
+# Swing
+# ------------------------------------------------------------------------------
+
+proc pairs {amplitude_i amplitude_q} {
+    set times [grid 0.0 10e-9 2e-12]
+    set half_i [sine $times [expr {$amplitude_i / 4}] 5e9 0.0]
+    set half_q [sine $times [expr {$amplitude_q / 4}] 5e9 90.0]
+    dict create time $times \
+        i_p [lmap v $half_i {expr {0.8 + $v}}] i_n [lmap v $half_i {expr {0.8 - $v}}] \
+        q_p [lmap v $half_q {expr {0.8 + $v}}] q_n [lmap v $half_q {expr {0.8 - $v}}]
+}
+
+test swing-smaller-q {the smaller pair is Q} -body {
+    dict get [figures::swing [pairs 1.0 0.8] 5e9] swing_vpp
+} -match near -result {0.8 0.005}
+
+test swing-smaller-i {the smaller pair is I} -body {
+    dict get [figures::swing [pairs 0.8 1.0] 5e9] swing_vpp
+} -match near -result {0.8 0.005}
+
+test swing-missing-column {a table without Q fails} -body {
+    figures::swing [dict remove [pairs 1.0 1.0] q_n] 5e9
+} -returnCodes error -result {waveform has no column q_n}
+
+# ------------------------------------------------------------------------------
+# Ripple
+# ------------------------------------------------------------------------------
+
+proc rippled {peak_i peak_q} {
+    set times [grid 0.0 40e-9 2e-12]
+    set omega [expr {2.0 * acos(-1.0) * 5e9}]
+    set table [dict create time $times]
+    foreach name {i q} peak [list $peak_i $peak_q] shift {0.0 90.0} {
+        set depth [expr {$peak * acos(-1.0) / 180.0}]
+        set radians [expr {$shift * acos(-1.0) / 180.0}]
+        set half [lmap t $times {expr {0.25 * sin($omega * $t + $radians + $depth * sin(2.0 * acos(-1.0) * 1e8 * $t))}}]
+        dict set table ${name}_p [lmap v $half {expr {0.8 + $v}}]
+        dict set table ${name}_n [lmap v $half {expr {0.8 - $v}}]
+    }
+    dict set table done [step_at $times 15e-9 0.0 1.2]
+    return $table
+}
+
+test ripple-worst-q {Q modulated more than I} -body {
+    dict get [figures::ripple [rippled 0.3 0.8] 5e9 11e-9 1.2] pm_deg
+} -match near -result {0.8 0.03}
+
+test ripple-worst-i {I modulated more than Q} -body {
+    dict get [figures::ripple [rippled 0.8 0.3] 5e9 11e-9 1.2] pm_deg
+} -match near -result {0.8 0.03}
+
+test ripple-no-done {a run without DONE fails} -body {
+    figures::ripple [dict replace [rippled 0.3 0.3] done [lrepeat 20001 0.0]] 5e9 11e-9 1.2
+} -returnCodes error -match glob -result {no rise crossing*}
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+# Q at 90 + offset_a before 40 ns and 90 + offset_b after, detector at
+# slope mV per degree of phase plus 2 f_LO ripple
+proc detected {offset_a offset_b slope ripple} {
+    set times [grid 0.0 80e-9 4e-12]
+    set omega [expr {2.0 * acos(-1.0) * 3.5e9}]
+    set degree [expr {acos(-1.0) / 180.0}]
+    set table [dict create time $times]
+    set half_i [lmap t $times {expr {0.25 * cos($omega * $t)}}]
+    set half_q [lmap t $times {expr {0.25 * cos($omega * $t + (90.0 + ($t < 40e-9 ? $offset_a : $offset_b)) * $degree)}}]
+    set half_d [lmap t $times {expr {0.5e-3 * $slope * ($t < 40e-9 ? $offset_a : $offset_b) + 0.5e-3 * $ripple * 0.5 * cos(2.0 * $omega * $t)}}]
+    foreach name {i q d} half [list $half_i $half_q $half_d] {
+        set column [expr {$name eq "d" ? "det" : $name}]
+        dict set table ${column}_p [lmap v $half {expr {0.7 + $v}}]
+        dict set table ${column}_n [lmap v $half {expr {0.7 - $v}}]
+    }
+    return $table
+}
+
+test detector-gain {8 mV per degree reads 8} -body {
+    dict get [figures::detector [detected -2.5 2.5 8.0 0.0] 3.5e9 40e-9] gain_mv_per_deg
+} -match near -result {8.0 0.05}
+
+test detector-gain-reversed {the codes in the other order read the same gain} -body {
+    dict get [figures::detector [detected 2.5 -2.5 8.0 0.0] 3.5e9 40e-9] gain_mv_per_deg
+} -match near -result {8.0 0.05}
+
+test detector-sign {a falling detector keeps its sign} -body {
+    dict get [figures::detector [detected -2.5 2.5 -6.0 0.0] 3.5e9 40e-9] slope_mv_per_deg
+} -match near -result {-6.0 0.05}
+
+test detector-ripple {1 mV of ripple reads 1} -body {
+    dict get [figures::detector [detected -2.5 2.5 8.0 1.0] 3.5e9 40e-9] ripple_mv
+} -match near -result {1.0 0.02}
+
+test detector-same-phase {two codes with the same phase fail} -body {
+    figures::detector [detected 1.0 1.0 8.0 0.0] 3.5e9 40e-9
+} -returnCodes error -match glob -result {the two codes differ by only*}
+
+# ------------------------------------------------------------------------------
+# Post script
+# ------------------------------------------------------------------------------
+
+set post [file join $project scripts post.tcl]
+
+test post-missing-file {a run that wrote no waveform fails} -body {
+    set env(SIGNOFF_DIR) [file join [file dirname [file normalize [info script]]] cases]
+    set env(SIGNOFF_FLO) 3.5e9
+    set env(SIGNOFF_DVDD) 1.2
+    exec tclsh $post calibrate
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test post-unknown-bench {an unknown bench fails} -body {
+    set env(SIGNOFF_DIR) [file join [file dirname [file normalize [info script]]] cases]
+    exec tclsh $post small_table
+} -returnCodes error -match glob -result {*no figures for bench*}
+
+test post-no-setting {a run without SIGNOFF_DIR fails} -body {
+    unset -nocomplain env(SIGNOFF_DIR)
+    exec tclsh $post calibrate
+} -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
+
+cleanupTests
