@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
+JOBS     ?= $(shell nproc)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test tcltest signoff clean
+.PHONY: all netlists rtl test tcltest signoff calibrate clean
 
 all: netlists rtl
 
@@ -35,10 +36,14 @@ tcltest:
 
 signoff: all
 	@for config in signoff/ulliq.toml signoff/blocks.toml; do \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# one calibration at the typical corner, 3.5 GHz, largest input
+calibrate: all
+	signoff sim signoff/ulliq.toml calibrate --corner tt --at alo=0.6 --at flo=3.5e9
 
 clean:
 	rm -rf build

@@ -1,0 +1,30 @@
+swing: output swing with the macro held in reset
+* ------------------------------------------------------------------------------
+* swing.sp  output swing with the macro held in reset
+* ------------------------------------------------------------------------------
+
+.param flo=5e9 alo=0.3 dvdd=1.2 vdd=1.2
+.include $ROOT/spice/ulliq.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.model ulliq_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/ulliq_sar.vvp"]
+.include $ROOT/benches/macro_bench.spice
+.option method=gear reltol=1e-4
+
+vavdd  avdd_s 0 {vdd}
+ravdd  avdd_s avdd 0.1
+vrst   rst_s 0 0
+rrst   rst_s rst_n 50
+
+.control
+set num_threads=1
+save v(i_p) v(i_n) v(q_p) v(q_n)
+tran 2p 12n 0 2p
+let i_p = v(i_p)
+let i_n = v(i_n)
+let q_p = v(q_p)
+let q_n = v(q_n)
+set wr_singlescale
+set wr_vecnames
+wrdata swing.txt i_p i_n q_p q_n
+.endc
+.end
