@@ -3,7 +3,8 @@ detector: detector gain between two trim codes
 * detector.sp  detector gain between two trim codes
 * ------------------------------------------------------------------------------
 * Codes 28 and 36 lie about 5 degrees apart. CLK is held low, so the
-* comparator stays in reset and does not kick back into the low-pass.
+* comparator stays in reset and does not kick back into the low-pass. The
+* trim check runs this deck from code k to k-1 and to k+1.
 
 .param flo=3.5e9 alo=0.3 dvdd=1.2 vdd=1.2
 .include $ROOT/spice/ulliq_afe.spice
@@ -29,14 +30,16 @@ rlop   lo_p_s lo_p 50
 rlon   lo_n_s lo_n 50
 
 * ------------------------------------------------------------------------------
-* Code 28 until 40 ns, then 36, behind 50 ohm
+* Code code_a until 40 ns, then code_b, behind 50 ohm
 * ------------------------------------------------------------------------------
-vb5    b5_s 0 pwl(0 0 40n 0 40.1n {dvdd})
-vb4    b4_s 0 pwl(0 {dvdd} 40n {dvdd} 40.1n 0)
-vb3    b3_s 0 pwl(0 {dvdd} 40n {dvdd} 40.1n 0)
-vb2    b2_s 0 {dvdd}
-vb1    b1_s 0 0
-vb0    b0_s 0 0
+.param code_a=28 code_b=36
+.func bit(code, n) {floor(code / pow(2, n)) - 2 * floor(code / pow(2, n + 1))}
+vb5    b5_s 0 pwl(0 {dvdd * bit(code_a, 5)} 40n {dvdd * bit(code_a, 5)} 40.1n {dvdd * bit(code_b, 5)})
+vb4    b4_s 0 pwl(0 {dvdd * bit(code_a, 4)} 40n {dvdd * bit(code_a, 4)} 40.1n {dvdd * bit(code_b, 4)})
+vb3    b3_s 0 pwl(0 {dvdd * bit(code_a, 3)} 40n {dvdd * bit(code_a, 3)} 40.1n {dvdd * bit(code_b, 3)})
+vb2    b2_s 0 pwl(0 {dvdd * bit(code_a, 2)} 40n {dvdd * bit(code_a, 2)} 40.1n {dvdd * bit(code_b, 2)})
+vb1    b1_s 0 pwl(0 {dvdd * bit(code_a, 1)} 40n {dvdd * bit(code_a, 1)} 40.1n {dvdd * bit(code_b, 1)})
+vb0    b0_s 0 pwl(0 {dvdd * bit(code_a, 0)} 40n {dvdd * bit(code_a, 0)} 40.1n {dvdd * bit(code_b, 0)})
 rb5    b5_s b5 50
 rb4    b4_s b4 50
 rb3    b3_s b3 50

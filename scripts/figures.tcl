@@ -112,13 +112,17 @@ proc figures::ripple {table frequency release logic_supply} {
 # Detector gain
 # ------------------------------------------------------------------------------
 
-# Columns time, i_p, i_n, q_p, q_n, det_p, det_n. The code steps at step_time;
-# each code is judged over the 5 ns before its end.
-proc figures::detector {table frequency step_time} {
+# Columns time, i_p, i_n, q_p, q_n, det_p, det_n. The code steps at
+# step_time, and each code is judged over the 5 ns before its end. Returns the
+# phase offset, detector level and detector ripple of each code.
+proc figures::segments {table frequency step_time} {
     set times [waveform::column $table time]
     set detector [figures::differential $table det_p det_n]
     set differential_i [figures::differential $table i_p i_n]
     set differential_q [figures::differential $table q_p q_n]
+    if {$step_time <= [lindex $times 0] || $step_time >= [lindex $times end]} {
+        error "code step at $step_time lies outside the waveform"
+    }
 
     set results {}
     foreach end [list [expr {$step_time - 0.5e-9}] [lindex $times end]] {
@@ -130,7 +134,12 @@ proc figures::detector {table frequency step_time} {
             [waveform::average $times $detector $start $end] \
             [waveform::peak_to_peak $times $detector $start $end]
     }
-    lassign $results offset_a level_a ripple_a offset_b level_b ripple_b
+    return $results
+}
+
+proc figures::detector {table frequency step_time} {
+    lassign [figures::segments $table $frequency $step_time] \
+        offset_a level_a ripple_a offset_b level_b ripple_b
     if {abs($offset_b - $offset_a) < 0.5} {
         error "the two codes differ by only [format %.3f [expr {abs($offset_b - $offset_a)}]] degree"
     }
@@ -140,4 +149,20 @@ proc figures::detector {table frequency step_time} {
         slope_mv_per_deg $slope \
         ripple_mv [expr {1e3 * max($ripple_a, $ripple_b)}] \
         phase_a_deg $offset_a phase_b_deg $offset_b]
+}
+
+# ------------------------------------------------------------------------------
+# Trim bracket
+# ------------------------------------------------------------------------------
+
+# 1 when the detected errors after the steps to k-1 and k+1 have opposite
+# signs, 0 when they do not or when k is railed
+proc figures::bracket {code level_below level_above} {
+    if {$code <= 0 || $code >= 63} {
+        return 0
+    }
+    if {$level_below == 0.0 || $level_above == 0.0} {
+        return 0
+    }
+    return [expr {($level_below < 0.0) != ($level_above < 0.0) ? 1 : 0}]
 }

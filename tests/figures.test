@@ -202,4 +202,32 @@ test post-no-setting {a run without SIGNOFF_DIR fails} -body {
     exec tclsh $post calibrate
 } -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
 
+# ------------------------------------------------------------------------------
+# Trim bracket
+# ------------------------------------------------------------------------------
+
+test bracket-opposite {opposite signs bracket} -body {
+    figures::bracket 30 -0.004 0.003
+} -result 1
+
+test bracket-opposite-reversed {opposite signs the other way bracket} -body {
+    figures::bracket 30 0.003 -0.004
+} -result 1
+
+test bracket-same {equal signs do not bracket} -body {
+    figures::bracket 30 0.002 0.005
+} -result 0
+
+test bracket-rail-low {code 0 never brackets} -body {
+    figures::bracket 0 -0.004 0.003
+} -result 0
+
+test bracket-rail-high {code 63 never brackets} -body {
+    figures::bracket 63 -0.004 0.003
+} -result 0
+
+test segments-outside {a code step beyond the run fails} -body {
+    figures::segments [detected -2.5 2.5 8.0 0.0] 3.5e9 90e-9
+} -returnCodes error -match glob -result {*outside the waveform}
+
 cleanupTests
