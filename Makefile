@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test tcltest signoff calibrate clean
+.PHONY: all netlists rtl test tcltest signoff calibrate clock_shift late_lo clean
 
 all: netlists rtl
 
@@ -44,6 +44,16 @@ signoff: all
 # one calibration at the typical corner, 3.5 GHz, largest input
 calibrate: all
 	signoff sim signoff/ulliq.toml calibrate --corner tt --at alo=0.6 --at flo=3.5e9
+
+# calibration at 2.4 GHz with CLK moved by a quarter LO period, against none
+clock_shift: all
+	signoff sim signoff/ulliq.toml calibrate --corner tt --at flo=2.4e9 --at alo=0.3 \
+	  --at clkshift=0,104.17e-12 --out build/clock_shift
+
+# calibration with the LO starting 100 ns after the release of RST_N
+late_lo: all
+	signoff sim signoff/ulliq.toml calibrate --corner tt --at flo=3.5e9 --at alo=0.3 \
+	  --at lostart=111e-9 --out build/late_lo
 
 clean:
 	rm -rf build

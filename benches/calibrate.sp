@@ -14,7 +14,7 @@ vavdd  avdd_s 0 {vdd}
 ravdd  avdd_s avdd 0.1
 
 * reset released 1 ns after the first falling edge of CLK
-vrst   rst_s 0 pwl(0 0 11n 0 11.2n {dvdd})
+vrst   rst_s 0 pwl(0 0 {11n + clkshift} 0 {11.2n + clkshift} {dvdd})
 rrst   rst_s rst_n 50
 
 .control

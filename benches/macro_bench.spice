@@ -2,7 +2,8 @@
 * macro_bench.spice  sources and mixer load around the ULLIQ macro
 * ------------------------------------------------------------------------------
 * The including deck brings the macro, the SAR model, AVDD (node avdd behind
-* avdd_s) and RST_N.
+* avdd_s) and RST_N. The LO starts at lostart and CLK is delayed by clkshift.
+.param lostart=0 clkshift=0
 
 * ------------------------------------------------------------------------------
 * Logic supply and references
@@ -16,15 +17,15 @@ iibias 0 ibias 50u
 * ------------------------------------------------------------------------------
 * LO behind 2 x 50 ohm
 * ------------------------------------------------------------------------------
-vlop   lo_p_s 0 sin(0.6 {alo/4} {flo})
-vlon   lo_n_s 0 sin(0.6 {-alo/4} {flo})
+vlop   lo_p_s 0 sin(0.6 {alo/4} {flo} {lostart})
+vlon   lo_n_s 0 sin(0.6 {-alo/4} {flo} {lostart})
 rlop   lo_p_s lo_p 50
 rlon   lo_n_s lo_n 50
 
 * ------------------------------------------------------------------------------
-* Clock behind 50 ohm, first falling edge at 10 ns
+* Clock behind 50 ohm, first falling edge at 10 ns plus clkshift
 * ------------------------------------------------------------------------------
-vclk   clk_s 0 pulse({dvdd} 0 10n 200p 200p 9.8n 20n)
+vclk   clk_s 0 pulse({dvdd} 0 {10n + clkshift} 200p 200p 9.8n 20n)
 rclk   clk_s clk 50
 
 * ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ ripple: output phase modulation from AVDD ripple
 * 30 mVpp, 100 MHz square with 1 ns edges, on from t = 0
 vavdd  avdd_s 0 pulse({vdd - 0.015} {vdd + 0.015} 0 1n 1n 4n 10n)
 ravdd  avdd_s avdd 0.1
-vrst   rst_s 0 pwl(0 0 11n 0 11.2n {dvdd})
+vrst   rst_s 0 pwl(0 0 {11n + clkshift} 0 {11.2n + clkshift} {dvdd})
 rrst   rst_s rst_n 50
 
 .control

@@ -11,8 +11,12 @@ proc setting {name} {
     return $::env($name)
 }
 
-# Reset is released 1 ns after the first falling edge of CLK at 10 ns
+# Reset is released 1 ns after the first falling edge of CLK, at 10 ns unless
+# the run shifts the clock
 set release 11e-9
+if {[info exists ::env(SIGNOFF_CLKSHIFT)]} {
+    set release [expr {$release + $::env(SIGNOFF_CLKSHIFT)}]
+}
 
 if {[catch {
     set bench [lindex $argv 0]
