@@ -1,0 +1,86 @@
+lim_buf_swing: limiter output swing behind lo_inbuf and ppf
+* ------------------------------------------------------------------------------
+* lim_buf_swing.sp  limiter swing through the real signal path
+* ------------------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/xschem/lo_inbuf.spice
+.include ../build/xschem/ppf.spice
+.include ../build/xschem/lim_buf.spice
+
+.param flo=5e9 alo=0.3
+.csparam flo={flo}
+
+* supplies and bias
+vsup   avdd_s  0      {vdd}
+rsup   avdd_s  avdd   0.1
+ibias  0       vbn    50u
+xdiode vbn     vbn    0      0 sg13_lv_nmos w=2u l=1u ng=1
+vb75   vb75_s  0      0.75
+rb75   vb75_s  vb75   20k
+vppf   vppf_s  0      0.25
+rppf   vppf_s  vb_ppf 50
+xcppf  vb_ppf  0      cap_cmim w=50e-6 l=50e-6
+vtune  tune    0      0.75
+vsw    vsw_s   0      0.6
+rsw    vsw_s   vsw    0.1
+
+* LO, 2 x 50 ohm
+vlop   lop_s   0      dc 0.6 sin(0.6 {alo/4}  {flo})
+vlon   lon_s   0      dc 0.6 sin(0.6 {-alo/4} {flo})
+rlop   lop_s   lo_p   50
+rlon   lon_s   lo_n   50
+
+* signal path
+xinbuf lo_p lo_n vbn vb75 drv_p drv_n avdd 0 lo_inbuf
+xppf   drv_p drv_n vb_ppf tune tune oi_p oi_n oq_p oq_n 0 ppf
+xlimi  oi_p oi_n vbn vb75 i_p i_n avdd 0 lim_buf
+xlimq  oq_p oq_n vbn vb75 q_p q_n avdd 0 lim_buf
+
+* switch gates, wiring and detector per phase
+.subckt phase_load g vsw
+xsw1   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
+xsw2   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
+rds    ds vsw   25
+cwire  g  0     20f
+cdet   g  0     30f
+.ends
+xlip   i_p vsw phase_load
+xlin   i_n vsw phase_load
+xlqp   q_p vsw phase_load
+xlqn   q_n vsw phase_load
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save i_p i_n q_p q_n
+
+let period = 1/flo
+let tstop  = 30*period
+let tstart = 20*period
+let step   = period/200
+tran $&step $&tstop $&tstart
+linearize i_p i_n q_p q_n
+
+* fundamentals over ten periods
+let last = length(time)-2
+let wt   = 2*pi*flo*time[0,last]
+let vi   = v(i_p)[0,last]-v(i_n)[0,last]
+let vq   = v(q_p)[0,last]-v(q_n)[0,last]
+let hi   = 2*mean(vi*cos(wt))-j(2*mean(vi*sin(wt)))
+let hq   = 2*mean(vq*cos(wt))-j(2*mean(vq*sin(wt)))
+
+let lim_swing_i_vpp    = maximum(vi)-minimum(vi)
+let lim_swing_q_vpp    = maximum(vq)-minimum(vq)
+let lim_swing_min_vpp  = min(lim_swing_i_vpp, lim_swing_q_vpp)
+let path_imbalance_db  = abs(20*log10(mag(hq)/mag(hi)))
+let path_quad_err_deg  = 180/pi*cph(hq/hi)-90
+echo "lim_swing_min_vpp = $&lim_swing_min_vpp"
+echo "lim_swing_i_vpp = $&lim_swing_i_vpp"
+echo "lim_swing_q_vpp = $&lim_swing_q_vpp"
+echo "path_imbalance_db = $&path_imbalance_db"
+echo "path_quad_err_deg = $&path_quad_err_deg"
+.endc
+.end
