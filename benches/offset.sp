@@ -5,12 +5,12 @@ offset: detector and comparator offset referred to output phase
 * Bench quadrature sources stand in for the limiter outputs, with Q leading I
 * by 90 + phase degrees. A bisection over phase finds the comparator's trip
 * point. Each trial restarts from the operating point, so no decision leaks
-* into the next.
+* into the next. The comparator takes det_n on its positive input as in the
+* front end, so a high decision means the phase lies below the trip point.
 
 .param flo=3.5e9 dvdd=1.2 vdd=1.2
 .param phase=0
 .param swing=1.0 common=0.85 edge=30p
-.include $ROOT/spice/core_wires.spice
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -51,8 +51,13 @@ xbias  ibias vref det_en vbn vbn_det vb_ppf vb50 vb75 avdd 0 bias_gen
 xgila  i_p i_n q_p q_n gil_p gil_n vbn_det vref avdd 0 gilbert
 xgilb  q_p q_n i_p i_n gil_p gil_n vbn_det vref avdd 0 gilbert
 xlpf   gil_p gil_n det_p det_n 0 lpf
-xcmp   det_p det_n clk det_en cmp avdd 0 dvdd 0 comparator
-xwires drv_p drv_n oi_p oi_n oq_p oq_n gil_p gil_n det_p det_n tune_i tune_q 0 core_wires
+xcmp   det_n det_p clk det_en cmp avdd 0 dvdd 0 comparator
+
+* estimated core wiring, as in core_wires.spice
+cgilp  gil_p 0 5f
+cgiln  gil_n 0 5f
+cdetp  det_p 0 3f
+cdetn  det_n 0 3f
 
 .control
 set num_threads=1
@@ -67,9 +72,9 @@ while trial < 9
   tran 5p 17n
   let decision = v(cmp)[length(v(cmp)) - 1]
   if decision > 0.5 * v(dvdd)[0]
-    let high = middle
-  else
     let low = middle
+  else
+    let high = middle
   end
   let trial = trial + 1
 end

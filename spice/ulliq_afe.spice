@@ -20,7 +20,10 @@ xlimi  OI_P OI_N VBN VB75 I_P I_N AVDD AVSS lim_buf
 xlimq  OQ_P OQ_N VBN VB75 Q_P Q_N AVDD AVSS lim_buf
 
 * trim loop
-xcmp   DET_P DET_N CLK DET_EN CMP AVDD AVSS DVDD DVSS comparator
+* DET_P is high when Q leads by more than 90 degrees, which needs a larger
+* code, while the SAR clears its trial bit on a high CMP. So the comparator
+* takes DET_N on its positive input.
+xcmp   DET_N DET_P CLK DET_EN CMP AVDD AVSS DVDD DVSS comparator
 xdac   CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VREF TUNE_I TUNE_Q AVDD AVSS DVDD DVSS tune_dac
 
 * estimated wiring between blocks
