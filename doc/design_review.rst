@@ -20,7 +20,7 @@ The plan was reviewed against the specification before design work began, and a 
    * - DR1
      - A single-pole low-pass cannot give 1 mV of 2 f_LO ripple and settle a 16-code step within 8 ns. LO frequencies that are multiples of 50 MHz turn the ripple into a fixed offset at the strobe.
      - Serious
-     - Second-order low-pass, a cap_cmim across the Gilbert loads and a series rppd with a shunt cap_cmim, both poles near 100 to 200 MHz.
+     - A cap_cmim across the Gilbert loads followed by rppd and cap_cmim sections. The plan's second-order low-pass left 2 mV of ripple, because its sections interact, so a third high-impedance section was added (see the low-pass failure note).
      - Detector block bench (ripple at 2.4 GHz, settling), and a calibration at 2.4 GHz with CLK moved by a quarter LO period.
      - See section 2.
    * - DR2

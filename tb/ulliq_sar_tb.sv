@@ -1,0 +1,300 @@
+// -----------------------------------------------------------------------------
+// ulliq_sar_tb.sv  self-checking bench of the SAR around the loop model
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module ulliq_sar_tb;
+
+  localparam real CLOCK_PERIOD  = 20.0;
+  localparam real DONE_LATEST   = 160.0;
+  localparam real DONE_EARLIEST = 140.0;
+  localparam real DONE_TIMEOUT  = 400.0;
+  localparam int  HOLD_CYCLES   = 12;
+
+  // Release of RST_N after a falling edge of CLK, in ns
+  localparam int  PHASES = 10;
+  real release_phase [PHASES] = '{0.001, 0.5, 1.0, 4.9, 9.999, 10.0, 10.001, 15.0, 19.0, 19.999};
+
+  logic       clk          = 1'b1;
+  logic       rst_n        = 1'b0;
+  logic       cmp;
+  logic       cmp_model;
+  logic       cmp_forced   = 1'b0;
+  logic       cmp_override = 1'b0;
+  logic [5:0] code;
+  logic       done;
+  logic       det_en;
+
+  int  checks      = 0;
+  int  failures    = 0;
+  int  runs        = 0;
+  real latest_done = 0.0;
+
+  // Clock, first falling edge at 10 ns
+  always #(CLOCK_PERIOD / 2.0) clk = ~clk;
+
+  // Device and loop
+  assign cmp = cmp_override ? cmp_forced : cmp_model;
+
+  ulliq_sar dut (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .cmp    (cmp),
+    .code   (code),
+    .done   (done),
+    .det_en (det_en)
+  );
+
+  ulliq_loop_model loop (
+    .clk    (clk),
+    .code   (code),
+    .det_en (det_en),
+    .cmp    (cmp_model)
+  );
+
+  // Check bookkeeping
+  task automatic check(input bit condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL %0t ps: %s", $time, what);
+    end
+  endtask
+
+  // DONE and code stay put once DONE has settled
+  bit done_settled = 1'b0;
+
+  always @(posedge done) begin
+    #0.001;
+    done_settled = rst_n && done;
+  end
+
+  always @(negedge rst_n) done_settled = 1'b0;
+
+  always @(code or done or det_en) begin
+    if (done_settled && rst_n) begin
+      failures++;
+      $display("FAIL %0t ps: output moved after DONE (code %0d, done %b, det_en %b)",
+               $time, code, done, det_en);
+    end
+  end
+
+  // Expected bracket
+  // The final code k must have e(k) < 0 <= e(k+1), or sit on a rail that the
+  // crossing lies beyond.
+  function automatic bit bracketed(input int k);
+    if (k == 63)
+      return loop.error_mv(63) < 0.0;
+    if (k == 0 && loop.error_mv(0) >= 0.0)
+      return 1'b1;
+    return loop.error_mv(k) < 0.0 && loop.error_mv(k + 1) >= 0.0;
+  endfunction
+
+  // Crossing of the error placed at a fractional code
+  function automatic real phase0_for_crossing(input real gain, input real span,
+                                              input real offset, input real crossing);
+    return offset / gain - span * (31.5 - crossing) / 31.5;
+  endfunction
+
+  // Reset state
+  task automatic check_reset_state(input string context_name);
+    check(code === 6'd32, $sformatf("%s: code %0d in reset, not 32", context_name, code));
+    check(done === 1'b0, $sformatf("%s: DONE %b in reset", context_name, done));
+    check(det_en === 1'b1, $sformatf("%s: det_en %b in reset", context_name, det_en));
+  endtask
+
+  // Release and wait for DONE
+  task automatic release_and_wait(input real phase, output real done_ns);
+    real released;
+
+    @(negedge clk);
+    #(phase);
+    rst_n    = 1'b1;
+    released = $realtime;
+
+    fork : wait_done
+      begin
+        @(posedge done);
+        disable wait_done;
+      end
+      begin
+        #(DONE_TIMEOUT);
+        disable wait_done;
+      end
+    join
+
+    done_ns = done ? $realtime - released : -1.0;
+    if (done_ns > latest_done)
+      latest_done = done_ns;
+  endtask
+
+  // Held after DONE
+  // The comparator is overridden with a toggling pattern to show that the
+  // code ignores it once DONE is high.
+  task automatic check_hold(input string context_name, input logic [5:0] final_code);
+    cmp_override = 1'b1;
+    repeat (HOLD_CYCLES) begin
+      @(posedge clk);
+      cmp_forced = $urandom_range(1, 0);
+      @(negedge clk);
+      #1;
+      check(code === final_code && done === 1'b1,
+            $sformatf("%s: code %0d or DONE %b moved after DONE", context_name, code, done));
+      check(det_en === 1'b0, $sformatf("%s: det_en %b after DONE", context_name, det_en));
+    end
+    cmp_override = 1'b0;
+  endtask
+
+  // One search against the model
+  task automatic search(input string context_name, input real gain, input real span,
+                        input real phase0, input real offset, input real phase);
+    real        done_ns;
+    logic [5:0] final_code;
+
+    loop.configure(gain, span, phase0, offset);
+    runs++;
+
+    release_and_wait(phase, done_ns);
+    #1;
+    final_code = code;
+
+    check(done_ns > 0.0, $sformatf("%s: no DONE within %0.0f ns", context_name, DONE_TIMEOUT));
+    check(done_ns <= DONE_LATEST && done_ns >= DONE_EARLIEST,
+          $sformatf("%s: DONE %0.3f ns after release, release %0.3f ns after a falling edge",
+                    context_name, done_ns, phase));
+    check(!$isunknown(final_code) && bracketed(final_code),
+          $sformatf("%s: final code %0d, e(k) = %0.3f mV, e(k+1) = %0.3f mV", context_name,
+                    final_code, loop.error_mv(final_code), loop.error_mv(final_code + 1)));
+    check_hold(context_name, final_code);
+
+    rst_n = 1'b0;
+    #1;
+    check_reset_state({context_name, ", after DONE"});
+    @(negedge clk);
+  endtask
+
+  // One search against a stuck comparator
+  task automatic stuck_search(input logic level, input real phase);
+    real   done_ns;
+    string context_name;
+
+    context_name = $sformatf("comparator stuck at %b", level);
+    cmp_override = 1'b1;
+    cmp_forced   = level;
+    runs++;
+
+    release_and_wait(phase, done_ns);
+    #1;
+    check(done_ns > 0.0 && done_ns <= DONE_LATEST,
+          $sformatf("%s: DONE %0.3f ns after release", context_name, done_ns));
+    check(code === (level ? 6'd0 : 6'd63),
+          $sformatf("%s: code %0d, not on its rail", context_name, code));
+    check(det_en === 1'b0, $sformatf("%s: det_en %b after DONE", context_name, det_en));
+
+    cmp_override = 1'b0;
+    rst_n = 1'b0;
+    @(negedge clk);
+  endtask
+
+  // Reset asserted during a search
+  task automatic interrupted_search(input int edges, input real assert_phase);
+    string context_name;
+    real   done_ns;
+    real   gain;
+    real   span;
+    real   offset;
+
+    context_name = $sformatf("reset %0.1f ns after falling edge %0d", assert_phase, edges);
+    gain   = 8.0;
+    span   = 10.0;
+    offset = 0.0;
+    loop.configure(gain, span, phase0_for_crossing(gain, span, offset, 5.5), offset);
+
+    @(negedge clk);
+    #1.0;
+    rst_n = 1'b1;
+    repeat (edges) @(negedge clk);
+    #(assert_phase);
+    rst_n = 1'b0;
+    #0.2;
+    check_reset_state({context_name, ", async assert"});
+
+    repeat (2) @(negedge clk);
+    #1;
+    check_reset_state({context_name, ", held"});
+
+    search({context_name, ", restart"}, gain, span,
+           phase0_for_crossing(gain, span, offset, 50.5), offset, 1.0);
+  endtask
+
+  // Stimulus
+  real gains   [3] = '{8.0, 5.0, 12.0};
+  real spans   [3] = '{10.0, 8.0, 12.0};
+  real offsets [3] = '{0.0, 2.5, -3.0};
+
+  initial begin : stimulus
+    real crossing;
+    int  index;
+
+    index = 0;
+    repeat (2) @(negedge clk);
+    #1;
+    check_reset_state("power-up");
+
+    // Crossing at every code and beyond both ends
+    foreach (gains[g]) begin
+      for (int k = -1; k <= 63; k++) begin
+        crossing = k + 0.5;
+        search($sformatf("gain %0.1f, crossing %0.2f", gains[g], crossing),
+               gains[g], spans[g], phase0_for_crossing(gains[g], spans[g], offsets[g], crossing),
+               offsets[g], release_phase[index % PHASES]);
+        index++;
+      end
+    end
+
+    // Crossing close to a code
+    for (int k = 0; k < 63; k += 7) begin
+      foreach (offsets[o]) begin
+        crossing = k + 0.02 + 0.96 * o / 2.0;
+        search($sformatf("crossing %0.2f", crossing), 8.0, 10.0,
+               phase0_for_crossing(8.0, 10.0, offsets[o], crossing), offsets[o],
+               release_phase[index % PHASES]);
+        index++;
+      end
+    end
+
+    // Far outside the trim span
+    foreach (release_phase[p]) begin
+      search("phase 40 deg high", 8.0, 10.0, 40.0, 0.0, release_phase[p]);
+      search("phase 40 deg low", 8.0, 10.0, -40.0, 0.0, release_phase[p]);
+    end
+
+    // Missing LO
+    foreach (release_phase[p]) begin
+      search("missing LO, positive offset", 0.0, 10.0, 0.0, 3.0, release_phase[p]);
+      search("missing LO, negative offset", 0.0, 10.0, 0.0, -3.0, release_phase[p]);
+      stuck_search(1'b1, release_phase[p]);
+      stuck_search(1'b0, release_phase[p]);
+    end
+
+    // Reset during the synchroniser, the search and after DONE
+    for (int edges = 0; edges <= 9; edges++) begin
+      interrupted_search(edges, 3.0);
+      interrupted_search(edges, 13.0);
+    end
+
+    $display("latest DONE %0.3f ns after release", latest_done);
+    $display("runs = %0d", runs);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // Watchdog
+  initial begin
+    #2ms;
+    $display("bench stopped by its watchdog");
+    $finish;
+  end
+
+endmodule
