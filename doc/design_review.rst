@@ -78,6 +78,27 @@ The table below gives the state of each test. A figure names the bench and corne
    * - Id
      - Result
      - Source
+   * - DR1
+     - Ripple at the comparator input 0.65 mV (tt), 0.34 (slow), 0.77 (fast) at 2.4 GHz. Settling after an 8 degree phase step 6.3, 6.9 and 5.4 ns. The calibration with CLK shifted by a quarter LO period (make clock_shift) has not been run yet.
+     - detector_block deck, schematic, standalone runs of the cell's designer
+   * - DR2
+     - Unmet. The worst residue 10 ns after a step is 3.4 mV at tt and 5.9 mV at slow, against 2 mV within 8 ns. The row stands in signoff/pending. Static tap error below 0.1 mV.
+     - tune_dac_settle deck, schematic, standalone runs of the cell's designer
    * - DR3
-     - Span 10.4 degrees (tt), 10.8 (slow), 9.1 (fast). Largest step 0.60, 0.71 and 0.43 degree. No reversal.
+     - Span 10.4 degrees (tt), 10.8 (slow), 9.1 (fast). Largest step 0.60, 0.71 and 0.43 degree. No reversal. The full-drive transient sweep is pending.
      - ppf_codes, signoff/blocks.toml, schematic, small-signal
+   * - DR4
+     - One calibration at tt, 3.5 GHz and 0.6 Vpp took 871 s of CPU for 192 ns at a 2 ps step, with about 440 MOS devices, 180 rppd and the SAR in Icarus. The tune DAC holds 278 of the MOS devices.
+     - calibrate, signoff sim at tt, schematic
+   * - DR5
+     - Output imbalance 0.005 dB at slow and 5 GHz, 0.035 dB at fast and 2.4 GHz, from 6.5 dB at the input. AM-to-PM between the two limiters is 4.4 to 6.5 degrees, which the trim must absorb.
+     - lim_buf_imbalance deck, schematic
+   * - DR6
+     - Worst clock-to-output delay at 0.5 mV of overdrive 1.03 ns (tt), 1.59 ns (slow), 0.88 ns (fast) over common modes of 0.55 to 0.9 V, with no wrong decision.
+     - comparator_cm deck, schematic
+   * - DR7
+     - The logic bench rails the code with a constant comparator output and gives DONE within 160 ns. The run with the LO starting 100 ns after release (make late_lo) has not been run yet.
+     - logic bench (Icarus)
+   * - R2-1
+     - Third harmonic of the filter drive at 600 mVpp and 2.4 GHz 1.22 percent (tt), 1.97 (slow), 1.09 (fast). The whole circuit calibrates from 0.6 Vpp at 3.5 GHz, tt, to 0.46 degree.
+     - inbuf_harmonics deck and calibrate, schematic
