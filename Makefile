@@ -43,17 +43,17 @@ signoff: all
 
 # one calibration at the typical corner, 3.5 GHz, largest input
 calibrate: all
-	signoff sim signoff/ulliq.toml calibrate --corner tt --at alo=0.6 --at flo=3.5e9
+	signoff sim signoff/ulliq.toml calibrate --corner tt --at alo=0.6 --at flo=3.5e9 --samples 0 -j 1
 
 # calibration at 2.4 GHz with CLK moved by a quarter LO period, against none
 clock_shift: all
 	signoff sim signoff/ulliq.toml calibrate --corner tt --at flo=2.4e9 --at alo=0.3 \
-	  --at clkshift=0,104.17e-12 --out build/clock_shift
+	  --at clkshift=0,104.17e-12 --samples 0 -j 2 --out build/clock_shift
 
 # calibration with the LO starting 100 ns after the release of RST_N
 late_lo: all
 	signoff sim signoff/ulliq.toml calibrate --corner tt --at flo=3.5e9 --at alo=0.3 \
-	  --at lostart=111e-9 --out build/late_lo
+	  --at lostart=111e-9 --samples 0 -j 1 --out build/late_lo
 
 clean:
 	rm -rf build
