@@ -17,37 +17,43 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. No whole-circuit row has been run yet, because the analog blocks other than the filter are first cuts that are not yet assembled, so every locked row is unmet and stands in signoff/pending.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. All figures come from schematic netlists with estimated wire loads, and each names the run that made it. A row that has not been run at a corner says so, and every unmet or unrun row stands in signoff/pending.
 
-| Row | Limit | tt | slow | fast | Source and run |
+| Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| phase_error | at most 2.0 deg | not run | not run | not run | none |
-| phase_error_mismatch | at most 3.0 deg, 8 seeds | not run | | | none |
-| amplitude_imbalance | at most 0.5 dB | not run | not run | not run | none |
-| supply_ripple | at most 1.0 deg | not run | not run | | none |
-| done_time | at most 200 ns | not run | not run | not run | none |
-| done_bracket | at least 1 | not run | not run | not run | none |
-| power | at most 26 mW | not run | | | none |
-| detector_gain | at least 5 mV/deg | not run | not run | not run | none |
-| detector_offset | at most 0.7 deg sigma | not run | not run | not run | none |
-| model_agreement | at most 1.0 deg | not built | | | none |
-| main_function_typical | at most 2.0 deg at 0.6 Vpp | not run | | | none |
-| main_function_swing | at least 0.8 Vpp | not run | not run | not run | none |
-| logic_bench | 0 failures | not built | | | none |
-| logic_reset | 0 unknowns | not built | | | none |
-| flow_setup_slack | at least 0 ns | not built | | | none |
-| flow_hold_slack | at least 0 ns | not built | | | none |
-| flow_violations | 0 | not built | | | none |
-| wideband_phase_error (stretch) | at most 2.0 deg | not run | | | none |
-| image_rejection (stretch) | at least 32 dB | not built | | | none |
+| main_function_typical | at most 2.0 deg at 0.6 Vpp, 3.5 GHz | 0.46 deg, code 32 | | | calibrate, `make calibrate` |
+| phase_error | at most 2.0 deg | not run | not run | not run | |
+| phase_error_mismatch | at most 3.0 deg, 8 seeds | not run | | | |
+| amplitude_imbalance | at most 0.5 dB | 0.003 dB at 0.6 Vpp | not run | not run | calibrate, `make calibrate` |
+| supply_ripple | at most 1.0 deg | not run | not run | | |
+| done_time | at most 200 ns | 160.3 ns at 0.6 Vpp | not run | not run | calibrate, `make calibrate` |
+| done_bracket | at least 1 | not run | not run | not run | |
+| power | at most 26 mW | 19.7 mW at 0.6 Vpp | | | calibrate, `make calibrate` |
+| detector_gain | at least 5 mV/deg | not run | not run | not run | |
+| detector_offset | at most 0.7 deg sigma | not run | not run | not run | |
+| model_agreement | at most 1.0 deg | not built | | | |
+| main_function_swing | at least 0.8 Vpp | not run | not run | not run | |
+| logic_bench | 0 failures | 0 | | | logic (Icarus) |
+| logic_reset | 0 unknowns | 0 | | | logic (Icarus) |
+| flow_setup_slack | at least 0 ns | 4.65 ns | | | flow (stock OpenROAD flow, slow and fast Liberty) |
+| flow_hold_slack | at least 0 ns | 0.097 ns | | | flow |
+| flow_violations | 0 | 0 | | | flow |
+| wideband_phase_error (stretch) | at most 2.0 deg | not run | | | |
+| image_rejection (stretch) | at least 32 dB | not built | | | |
 
-The filter's own rows come from the ppf_codes bench in signoff/blocks.toml, small-signal on the schematic with ideal tap voltages, over the 64 codes at 2.4 and 5.0 GHz.
+The block rows of the project's own configuration, signoff/blocks.toml, are listed below with their worst figure at each corner. They come from schematic runs of each block's deck.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | ppf_span | at least 8 deg | 10.4 | 10.8 | 9.1 |
 | ppf_step | at most 0.75 deg | 0.60 | 0.71 | 0.43 |
 | ppf_reversals | 0 | 0 | 0 | 0 |
+| inbuf_hd3 | at most 3 % | 1.22 | 1.97 | 1.09 |
+| lim_imbalance_5g, lim_imbalance_2g4 | at most 0.3 dB | 0.037 | 0.005 | 0.035 |
+| lim_swing | at least 0.9 Vpp | 1.07 | 1.04 at 85 C | 0.95 |
+| dac_settle | at most 8 ns to 2 mV | unmet, 3.4 mV left at 10 ns | unmet, 5.9 mV left at 10 ns | |
+| det_ripple | at most 1 mV | 0.65 | 0.34 | 0.77 |
+| cmp_decision | at most 3 ns | 1.03 | 1.59 | 0.88 |
 
 ## 3. Use
 
@@ -71,4 +77,4 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 ## 5. Run time
 
-The CPU time of one calibration at the typical corner has not been measured yet, because the whole circuit is not assembled. A run of the calibrate deck with only the filter, the SAR and its kit buffers as devices took 92 s of CPU for 192 ns at a 2 ps step.
+One calibration at the typical corner, 3.5 GHz and 0.6 Vpp took 871 s of CPU and 14.6 minutes of wall time for 192 ns at a 2 ps step (`make calibrate`, with other simulations sharing the machine). The whole circuit holds about 440 MOS devices, 180 rppd resistors and the SAR in Icarus, and the tune DAC holds 278 of the MOS devices. The wall time of the whole CI run is not recorded yet.
