@@ -34,7 +34,7 @@ vdet   det_en_s 0 {dvdd}
 rdet   det_en_s det_en 50
 
 * ------------------------------------------------------------------------------
-* Quadrature drive behind the filter's output resistance, one strobe at 14 ns
+* Quadrature drive behind the filter's output resistance, one strobe at 10 ns
 * ------------------------------------------------------------------------------
 vip    i_p_s 0 sin(0.25 {drive} {flo} 0 0 0)
 vin    i_n_s 0 sin(0.25 {-drive} {flo} 0 0 0)
@@ -44,7 +44,7 @@ rip    i_p_s oi_p 250
 rin    i_n_s oi_n 250
 rqp    q_p_s oq_p 250
 rqn    q_n_s oq_n 250
-vclk   clk_s 0 pulse(0 {dvdd} 14n 200p 200p 9.8n 20n)
+vclk   clk_s 0 pulse(0 {dvdd} 10n 200p 200p 9.8n 20n)
 rclk   clk_s clk 50
 
 * ------------------------------------------------------------------------------
@@ -89,15 +89,15 @@ set num_threads=1
 save v(cmp) v(dvdd) v(i_p) v(i_n) v(q_p) v(q_n)
 
 * Search state lives in the const plot, because every tran opens a new plot
-let low = -4
-let high = 4
+let low = -3
+let high = 3
 let middle = 0
 let trial = 0
-while const.trial < 8
+while const.trial < 6
   let const.middle = (const.low + const.high) / 2
   alterparam phase = $&const.middle
   reset
-  tran 4p 17n
+  tran 4p 12n
   let decision = v(cmp)[length(v(cmp)) - 1]
   if decision > 0.5 * v(dvdd)[0]
     let const.low = const.middle
@@ -111,15 +111,15 @@ end
 let const.middle = (const.low + const.high) / 2
 alterparam phase = $&const.middle
 reset
-tran 4p 17n
+tran 4p 12n
 let out_i = v(i_p) - v(i_n)
 let out_q = v(q_p) - v(q_n)
-meas tran rise_i when out_i=0 rise=1 td=14n
-meas tran next_i when out_i=0 rise=2 td=14n
+meas tran rise_i when out_i=0 rise=1 td=10n
+meas tran next_i when out_i=0 rise=2 td=10n
 meas tran rise_q when out_q=0 rise=1 td=$&rise_i
 let offset = (next_i - rise_q) / (next_i - rise_i) * 360 - 90
 echo "search: trip at source phase $&const.middle"
-if abs(const.middle) < 3.95
+if abs(const.middle) < 2.95
   echo "offset_deg = $&offset"
 end
 .endc
