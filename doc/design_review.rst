@@ -79,7 +79,7 @@ The table below gives the state of each test. A figure names the bench and corne
      - Result
      - Source
    * - DR1
-     - Ripple at the comparator input 0.65 mV (tt), 0.34 (slow), 0.77 (fast) at 2.4 GHz. Settling after an 8 degree phase step 6.3, 6.9 and 5.4 ns. The calibration with CLK shifted by a quarter LO period (make clock_shift) has not been run yet.
+     - Ripple at the comparator input 0.65 mV (tt), 0.34 (slow), 0.77 (fast) at 2.4 GHz. Settling after an 8 degree phase step 6.3, 6.9 and 5.4 ns. The calibration at 2.4 GHz with CLK shifted by a quarter LO period gives code 26, the same as without the shift (make clock_shift, tt, schematic).
      - detector_block deck, schematic, standalone runs of the cell's designer
    * - DR2
      - Unmet. The worst residue 10 ns after a step is 3.4 mV at tt and 5.9 mV at slow, against 2 mV within 8 ns. The row stands in signoff/pending. Static tap error below 0.1 mV.
@@ -97,7 +97,7 @@ The table below gives the state of each test. A figure names the bench and corne
      - Worst clock-to-output delay at 0.5 mV of overdrive 1.03 ns (tt), 1.59 ns (slow), 0.88 ns (fast) over common modes of 0.55 to 0.9 V, with no wrong decision.
      - comparator_cm deck, schematic
    * - DR7
-     - The logic bench rails the code with a constant comparator output and gives DONE within 160 ns. The run with the LO starting 100 ns after release (make late_lo) has not been run yet.
+     - The logic bench rails the code with a constant comparator output and gives DONE within 160 ns. With the LO starting 100 ns after release the code ends at 7 with 11.3 degrees of error, not railed, because the LO arrived between the third and fourth decisions (make late_lo, tt, schematic). The railed signature covers only an LO that is absent for the whole search. Still open and listed in signoff/pending.
      - logic bench (Icarus)
    * - R2-1
      - Third harmonic of the filter drive at 600 mVpp and 2.4 GHz 1.22 percent (tt), 1.97 (slow), 1.09 (fast). The whole circuit calibrates from 0.6 Vpp at 3.5 GHz, tt, to 0.46 degree.
