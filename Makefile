@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test tcltest signoff calibrate clock_shift late_lo clean
+.PHONY: all netlists rtl test tcltest signoff calibrate clock_shift late_lo plots clean
 
 all: netlists rtl
 
@@ -54,6 +54,15 @@ clock_shift: all
 late_lo: all
 	signoff sim signoff/ulliq.toml calibrate --corner tt --at flo=3.5e9 --at alo=0.3 \
 	  --at lostart=111e-9 --samples 0 -j 1 --out build/late_lo
+
+# datasheet plots, committed under doc/
+plots: all
+	signoff sim signoff/blocks.toml ppf_codes --corner tt,slow,fast --out build/plots/ppf
+	signoff sim signoff/ulliq.toml calibrate --corner tt --at alo=0.6 --at flo=3.5e9 \
+	  --samples 0 -j 1 --out build/plots/calibrate
+	tclsh scripts/plots.tcl ppf build/plots/ppf/spec/ppf_codes doc/ppf_phase.png
+	tclsh scripts/plots.tcl calibration \
+	  build/plots/calibrate/spec/calibrate/tt_alo_0.6_flo_3500000000.0/calibrate.txt doc/calibration.png
 
 clean:
 	rm -rf build

@@ -31,6 +31,7 @@ cloqn  oq_n 0 {load}
 set num_threads=1
 let phase = unitvec(128)
 let code = 0
+echo "code phase_2g4 phase_5g0" > ppf_phase.txt
 while code < 64
   alter vtunei dc = 0.5 + code * 0.5 / 63
   alter vtuneq dc = 0.5 + (63 - code) * 0.5 / 63
@@ -40,6 +41,7 @@ while code < 64
   let p1 = qerr[2]
   let const.phase[code] = p0
   let const.phase[64 + code] = p1
+  echo "$&code $&p0 $&p1" >> ppf_phase.txt
   let code = code + 1
 end
 
