@@ -21,7 +21,7 @@ rrst   rst_s rst_n 50
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n) v(done) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(ibias) v(avdd_s) v(dvdd_s) v(vref_s) i(vavdd) i(vdvdd) i(vvref)
-tran 2p 192n 0 2p
+tran 4p 192n 0 4p
 
 * supplies, VREF and IBIAS
 let power = -(v(avdd_s) * i(vavdd) + v(dvdd_s) * i(vdvdd) + v(vref_s) * i(vvref)) + 50u * v(ibias)
