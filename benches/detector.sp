@@ -75,7 +75,7 @@ cwqn   q_n 0 20f
 .control
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n) v(xafe.det_p) v(xafe.det_n)
-tran 2p 60n 0 2p
+tran 4p 60n 0 4p
 let i_p = v(i_p)
 let i_n = v(i_n)
 let q_p = v(q_p)
