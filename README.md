@@ -1,6 +1,6 @@
 # ULLIQ quadrature LO generator
 
-ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz WLAN transceiver. A resistor-loaded CML input buffer drives a single-stage RC polyphase filter on two opposite inputs, while the other two inputs sit on a 0.25 V node derived from VREF. The I outputs take the low-pass path and the Q outputs the high-pass path, so Q leads I by 90 degrees at every frequency when the I-pair and Q-pair resistances match. Two CML limiting buffers restore the amplitude and drive the mixer switch gates. Each filter resistor is an rppd shunted by a triode NMOS whose gate is a tap of an rppd string DAC, TUNE_I from tap k and TUNE_Q from tap 63-k. After reset a SystemVerilog SAR finds the code at which a port-swapped Gilbert phase detector, behind a second-order low-pass and a StrongARM comparator, changes sign. It then raises DONE, holds the code and powers the detector down.
+ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz WLAN transceiver. A resistor-loaded CML input buffer drives a single-stage RC polyphase filter on two opposite inputs, while the other two inputs sit on a 0.25 V node derived from VREF. The I outputs take the low-pass path and the Q outputs the high-pass path, so Q leads I by 90 degrees at every frequency when the I-pair and Q-pair resistances match. Two CML limiting buffers restore the amplitude and drive the mixer switch gates. Each filter resistor is an rppd shunted by a triode NMOS whose gate is a tap of an rppd string DAC, TUNE_I from tap k and TUNE_Q from tap 63-k. After reset a SystemVerilog SAR finds the code at which a port-swapped Gilbert phase detector, behind a third-order low-pass and a StrongARM comparator, changes sign. It then raises DONE, holds the code and powers the detector down.
 
 ## 1. Block diagram
 
@@ -55,9 +55,30 @@ The block rows of the project's own configuration, signoff/blocks.toml, are list
 | det_ripple | at most 1 mV | 0.65 | 0.34 | 0.77 |
 | cmp_decision | at most 3 ns | 1.03 | 1.59 | 0.88 |
 
-## 3. Use
+## 3. Pins
 
-The LO must be present at least 20 ns before RST_N is released. A final code of 0 or 63 means that the phase error lay outside the trim span, or that the LO was missing at release.
+The macro's pins are listed below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| LO_P, LO_N | in | 300 to 600 mVpp differential sine, AC-coupled inside | LO input, 2.4 to 5.0 GHz |
+| I_P, I_N, Q_P, Q_N | out | at least 0.8 Vpp differential at 5 GHz | Mixer switch gate drive |
+| CODE[5:0] | out | DVDD CMOS | Trim code, held after DONE |
+| DONE | out | DVDD CMOS | Calibration finished |
+| CLK | in | DVDD CMOS, 50 MHz | Calibration clock |
+| RST_N | in | DVDD CMOS, active low | Asynchronous assert, release synchronised to the falling edge of CLK |
+| VREF | in | 1.0 V | Sets the tune voltages and the 0.25 V filter bias |
+| IBIAS | in | 50 uA into the pin | Bias current |
+| AVDD, AVSS | supply | 1.2 V (1.08 to 1.32 V) | Analog |
+| DVDD, DVSS | supply | 1.2 V (1.08 to 1.32 V) | Logic and tune DAC decoder |
+
+## 4. Operation
+
+While RST_N is low the code is 32, DONE is low and the detector is on. The release of RST_N passes two flip-flops clocked on the falling edge of CLK. The comparator strobes on each rising edge of CLK, and the SAR takes the decision and applies the next trial code on the following falling edge, so the tune DAC, filter and low-pass get half a clock period to settle. Six decisions follow, MSB first, and DONE rises with the sixth, about 160 ns after the release. The detector then powers down and the code holds until the next reset.
+
+The LO must be present at least 20 ns before RST_N is released. A final code of 0 or 63 means that the phase error lay outside the trim span, or that the LO was missing for the whole search. An LO that arrives during the search leaves a wrong code that is not railed (Recorded runs outside CI, section 2). No phase noise was simulated, because ngspice has no periodic noise analysis.
+
+## 5. Use
 
 The tests, including the whole sign-off, run with
 
@@ -65,16 +86,18 @@ The tests, including the whole sign-off, run with
 make test
 ```
 
-The main job, one calibration of the whole circuit at the typical corner at 3.5 GHz that prints phase error, code, DONE time and power, runs with
+The main job, one calibration of the whole circuit at the typical corner at 3.5 GHz and 0.6 Vpp that prints phase error, code, DONE time and power, runs with
 
 ```
 make calibrate
 ```
 
-## 4. Tools
+`make clock_shift` and `make late_lo` run the calibrations of Recorded runs outside CI, and `make plots` redraws the plots in doc/
+
+## 6. Tools
 
 The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh with tcltest, and `signoff`, the sign-off command installed on this machine. `make test` runs `signoff run` on every configuration in signoff/, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, which `make test` prints.
 
-## 5. Run time
+## 7. Run time
 
 One calibration at the typical corner, 3.5 GHz and 0.6 Vpp took 871 s of CPU and 14.6 minutes of wall time for 192 ns at a 2 ps step (`make calibrate`, with other simulations sharing the machine). The whole circuit holds about 440 MOS devices, 180 rppd resistors and the SAR in Icarus, and the tune DAC holds 278 of the MOS devices. The wall time of the whole CI run is not recorded yet.
