@@ -6,7 +6,6 @@ bias_gen_op: bias voltages and reference currents
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/bias_gen.spice
-.temp 27
 .param vdd=1.2 dvdd=1.2
 .option method=gear reltol=1e-4
 

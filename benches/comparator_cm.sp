@@ -10,7 +10,6 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/comparator.spice
-.temp 27
 .param vdd=1.2 dvdd=1.2
 .csparam dvdd={dvdd}
 .option method=gear reltol=1e-4

@@ -30,16 +30,16 @@ rlop   lo_p_s lo_p 50
 rlon   lo_n_s lo_n 50
 
 * ------------------------------------------------------------------------------
-* Code code_a until 30 ns, then code_b, behind 50 ohm
+* Code code_a until 40 ns, then code_b, behind 50 ohm
 * ------------------------------------------------------------------------------
 .param code_a=28 code_b=36
 .func bit(code, n) {floor(code / pow(2, n)) - 2 * floor(code / pow(2, n + 1))}
-vb5    b5_s 0 pwl(0 {dvdd * bit(code_a, 5)} 30n {dvdd * bit(code_a, 5)} 30.1n {dvdd * bit(code_b, 5)})
-vb4    b4_s 0 pwl(0 {dvdd * bit(code_a, 4)} 30n {dvdd * bit(code_a, 4)} 30.1n {dvdd * bit(code_b, 4)})
-vb3    b3_s 0 pwl(0 {dvdd * bit(code_a, 3)} 30n {dvdd * bit(code_a, 3)} 30.1n {dvdd * bit(code_b, 3)})
-vb2    b2_s 0 pwl(0 {dvdd * bit(code_a, 2)} 30n {dvdd * bit(code_a, 2)} 30.1n {dvdd * bit(code_b, 2)})
-vb1    b1_s 0 pwl(0 {dvdd * bit(code_a, 1)} 30n {dvdd * bit(code_a, 1)} 30.1n {dvdd * bit(code_b, 1)})
-vb0    b0_s 0 pwl(0 {dvdd * bit(code_a, 0)} 30n {dvdd * bit(code_a, 0)} 30.1n {dvdd * bit(code_b, 0)})
+vb5    b5_s 0 pwl(0 {dvdd * bit(code_a, 5)} 40n {dvdd * bit(code_a, 5)} 40.1n {dvdd * bit(code_b, 5)})
+vb4    b4_s 0 pwl(0 {dvdd * bit(code_a, 4)} 40n {dvdd * bit(code_a, 4)} 40.1n {dvdd * bit(code_b, 4)})
+vb3    b3_s 0 pwl(0 {dvdd * bit(code_a, 3)} 40n {dvdd * bit(code_a, 3)} 40.1n {dvdd * bit(code_b, 3)})
+vb2    b2_s 0 pwl(0 {dvdd * bit(code_a, 2)} 40n {dvdd * bit(code_a, 2)} 40.1n {dvdd * bit(code_b, 2)})
+vb1    b1_s 0 pwl(0 {dvdd * bit(code_a, 1)} 40n {dvdd * bit(code_a, 1)} 40.1n {dvdd * bit(code_b, 1)})
+vb0    b0_s 0 pwl(0 {dvdd * bit(code_a, 0)} 40n {dvdd * bit(code_a, 0)} 40.1n {dvdd * bit(code_b, 0)})
 rb5    b5_s b5 50
 rb4    b4_s b4 50
 rb3    b3_s b3 50
@@ -75,7 +75,7 @@ cwqn   q_n 0 20f
 .control
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n) v(xafe.det_p) v(xafe.det_n)
-tran 4p 60n 0 4p
+tran 4p 80n 0 4p
 let i_p = v(i_p)
 let i_n = v(i_n)
 let q_p = v(q_p)

@@ -11,7 +11,6 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/gilbert.spice
 .include ../build/xschem/lpf.spice
-.temp 27
 .param vdd=1.2 dvdd=1.2
 .option method=gear reltol=1e-4
 

@@ -6,7 +6,6 @@ tune_dac_settle: tune line settling after a code step
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/tune_dac.spice
-.temp 27
 .param vdd=1.2 dvdd=1.2
 .option method=gear reltol=1e-4
 

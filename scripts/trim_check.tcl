@@ -71,8 +71,8 @@ if {[catch {
     } else {
         set below [simulate detector step_below [list code_a $code code_b [expr {$code - 1}]]]
         set above [simulate detector step_above [list code_a $code code_b [expr {$code + 1}]]]
-        set level_below [lindex [figures::segments $below $frequency 30e-9] 4]
-        set level_above [lindex [figures::segments $above $frequency 30e-9] 4]
+        set level_below [lindex [figures::segments $below $frequency 40e-9] 4]
+        set level_above [lindex [figures::segments $above $frequency 40e-9] 4]
         set bracket [figures::bracket $code $level_below $level_above]
     }
 } message]} {
