@@ -100,5 +100,5 @@ The table below gives the state of each test. A figure names the bench and corne
      - The logic bench rails the code with a constant comparator output and gives DONE within 160 ns. With the LO starting 100 ns after release the code ends at 7 with 11.3 degrees of error, not railed, because the LO arrived between the third and fourth decisions (make late_lo, tt, schematic). The railed signature covers only an LO that is absent for the whole search. Still open and listed in signoff/pending.
      - logic bench (Icarus)
    * - R2-1
-     - Third harmonic of the filter drive at 600 mVpp and 2.4 GHz 1.22 percent (tt), 1.97 (slow), 1.09 (fast). The whole circuit calibrates from 0.6 Vpp at 3.5 GHz, tt, to 0.46 degree.
+     - Third harmonic of the filter drive at 600 mVpp and 2.4 GHz 1.22 percent (tt), 1.97 (slow), 1.09 (fast), held by the inbuf_hd3 row at every corner. The whole circuit calibrates from 0.6 Vpp at 3.5 GHz, tt, to 0.46 degree. Whole-circuit phase-error rows at 0.6 Vpp for every frequency and corner were not added, because each costs a calibration of about 15 CPU-minutes and CI is already past its 60-minute aim; the harmonic row covers the mechanism at the block.
      - inbuf_harmonics deck and calibrate, schematic
