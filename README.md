@@ -17,31 +17,33 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. All figures come from schematic netlists with estimated wire loads, and each names the run that made it. A row that has not been run at a corner says so, and every unmet or unrun row stands in signoff/pending.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. All figures come from schematic netlists with estimated wire loads and the SAR in Icarus, from one full `signoff run signoff/ulliq.toml` on a clean clone (the CI run of section 7). A row at one corner only is marked with a dash elsewhere.
 
-| Row | Limit | tt | slow | fast | Run |
+| Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| main_function_typical | at most 2.0 deg at 0.6 Vpp, 3.5 GHz | 0.46 deg, code 32 | | | calibrate, `make calibrate` |
-| phase_error | at most 2.0 deg | not run | not run | not run | |
-| phase_error_mismatch | at most 3.0 deg, 8 seeds | not run | | | |
-| amplitude_imbalance | at most 0.5 dB | 0.003 dB at 0.6 Vpp | not run | not run | calibrate, `make calibrate` |
-| supply_ripple | at most 1.0 deg | not run | not run | | |
-| done_time | at most 200 ns | 160.3 ns at 0.6 Vpp | not run | not run | calibrate, `make calibrate` |
-| done_bracket | at least 1 | not run | not run | not run | |
-| power | at most 26 mW | 19.7 mW at 0.6 Vpp | | | calibrate, `make calibrate` |
-| detector_gain | at least 5 mV/deg | not run | not run | not run | |
-| detector_offset | at most 0.7 deg sigma | not run | not run | not run | |
-| model_agreement | at most 1.0 deg | not built | | | |
-| main_function_swing | at least 0.8 Vpp | not run | not run | not run | |
-| logic_bench | 0 failures | 0 | | | logic (Icarus) |
-| logic_reset | 0 unknowns | 0 | | | logic (Icarus) |
-| flow_setup_slack | at least 0 ns | 4.65 ns | | | flow (stock OpenROAD flow, slow and fast Liberty) |
-| flow_hold_slack | at least 0 ns | 0.097 ns | | | flow |
-| flow_violations | 0 | 0 | | | flow |
-| wideband_phase_error (stretch) | at most 2.0 deg | not run | | | |
-| image_rejection (stretch) | at least 32 dB | not built | | | |
+| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.21 | 0.34 | 0.62 | met |
+| phase_error_mismatch (8 seeds) | at most 3.0 deg | 0.92 | - | - | met |
+| amplitude_imbalance | at most 0.5 dB | 0.039 | 0.007 | 0.205 | met |
+| supply_ripple (5 GHz) | at most 1.0 deg | 0.67 | 1.60 | - | unmet at slow, pending |
+| done_time | at most 200 ns | 160.3 | 160.4 | 160.3 | met |
+| done_bracket | at least 1 | 1 | 1 | 1 | met |
+| power (3.5 GHz) | at most 26 mW | 19.7 | - | - | met |
+| detector_gain | at least 5 mV/deg | 8.46 | 8.63 | 6.39 | met |
+| detector_offset (16 seeds) | at most 0.7 deg sigma | 0.92 | - | - | unmet, pending |
+| model_agreement | at most 1.0 deg | 0.12 | - | - | met |
+| main_function_typical (3.5 GHz, 0.6 Vpp) | at most 2.0 deg | 0.46, code 32 | - | - | met |
+| main_function_swing (5 GHz, -40 and 85 C) | at least 0.8 Vpp | 0.99 | 0.96 | 0.87 | met |
+| logic_bench | 0 failures | 0 | - | - | met (Icarus) |
+| logic_reset | 0 unknowns | 0 | - | - | met (Icarus) |
+| flow_setup_slack | at least 0 ns | 4.65 | - | - | met (stock OpenROAD flow, slow and fast Liberty) |
+| flow_hold_slack | at least 0 ns | 0.097 | - | - | met |
+| flow_violations | 0 | 0 | - | - | met |
+| wideband_phase_error (stretch, 2.0 and 6.0 GHz) | at most 2.0 deg | 0.10 | - | - | met |
+| image_rejection (stretch) | at least 32 dB | not measured | - | - | model run over mismatch not written |
 
-The block rows of the project's own configuration, signoff/blocks.toml, are listed below with their worst figure at each corner. They come from schematic runs of each block's deck.
+The model's own runs give an image rejection of 51 to 67 dB without mismatch at tt (model bench). The figures of the model_agreement row compare the real-number model with a transistor calibration at each frequency.
+
+The block rows of the project's own configuration, signoff/blocks.toml, are listed below with their worst figure at each corner. They come from schematic runs of each block's deck by `signoff run signoff/blocks.toml`, except the lim_buf, detector and comparator figures at slow and fast, which come from standalone runs of the same decks.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -100,4 +102,6 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 ## 7. Run time
 
-One calibration at the typical corner, 3.5 GHz and 0.6 Vpp took 871 s of CPU and 14.6 minutes of wall time for 192 ns at a 2 ps step (`make calibrate`, with other simulations sharing the machine). The whole circuit holds about 440 MOS devices, 180 rppd resistors and the SAR in Icarus, and the tune DAC holds 278 of the MOS devices. The wall time of the whole CI run is not recorded yet.
+One calibration at the typical corner, 3.5 GHz and 0.6 Vpp took 871 s of CPU and 14.6 minutes of wall time for 192 ns at a 2 ps step ceiling (`make calibrate`, with other simulations sharing the machine). A 4 ps ceiling gave the same phase error within 0.001 degree and is used since. The whole circuit holds about 440 MOS devices, 180 rppd resistors and the SAR in Icarus, and the tune DAC holds 278 of the MOS devices.
+
+The whole CI run on a clean clone took about 62 minutes of wall time on 8 cores: 58 minutes and 400 CPU-minutes for `signoff run signoff/ulliq.toml`, and about 3 minutes for `signoff run signoff/blocks.toml`. That is over the 60-minute aim. The calibrations dominate, 25 of them at about 12 CPU-minutes each on a loaded machine.
