@@ -100,9 +100,11 @@ proc waveform::zero_crossings {times values start stop} {
 # Fourier and averages
 # ------------------------------------------------------------------------------
 
-# Trapezoidal integral of the signal against cos and sin over [start, stop],
-# on the simulator's own time points. Returns amplitude and phase in degrees
-# of the component at frequency, as amplitude*cos(2*pi*f*t + phase).
+# Fourier coefficient of the component at frequency over [start, stop], as
+# amplitude and phase in degrees of amplitude*cos(2*pi*f*t + phase). The
+# samples are taken as piecewise linear and each segment is integrated against
+# the cosine and sine in closed form, so uneven simulator steps cost no
+# accuracy; the window ends are interpolated.
 proc waveform::fundamental {times values frequency start stop} {
     if {$stop <= $start} {
         error "empty window $start to $stop"
@@ -115,22 +117,30 @@ proc waveform::fundamental {times values frequency start stop} {
     set quadrature 0.0
     set previous {}
     foreach t $times v $values {
-        if {$t < $start || $t > $stop} {
-            continue
-        }
-        set c [expr {$v * cos($omega * $t)}]
-        set s [expr {$v * sin($omega * $t)}]
         if {$previous ne {}} {
-            lassign $previous t0 c0 s0
-            set in_phase [expr {$in_phase + 0.5 * ($c + $c0) * ($t - $t0)}]
-            set quadrature [expr {$quadrature + 0.5 * ($s + $s0) * ($t - $t0)}]
+            lassign $previous t0 v0
+            set a [expr {max($t0, $start)}]
+            set b [expr {min($t, $stop)}]
+            if {$b > $a && $t > $t0} {
+                set slope [expr {($v - $v0) / ($t - $t0)}]
+                set va [expr {$v0 + $slope * ($a - $t0)}]
+                set vb [expr {$v0 + $slope * ($b - $t0)}]
+                set ca [expr {cos($omega * $a)}]
+                set sa [expr {sin($omega * $a)}]
+                set cb [expr {cos($omega * $b)}]
+                set sb [expr {sin($omega * $b)}]
+                set in_phase [expr {$in_phase + ($vb * $sb - $va * $sa) / $omega \
+                    + $slope * ($cb - $ca) / ($omega * $omega)}]
+                set quadrature [expr {$quadrature - ($vb * $cb - $va * $ca) / $omega \
+                    + $slope * ($sb - $sa) / ($omega * $omega)}]
+            }
         }
-        set previous [list $t $c $s]
+        if {$t >= $stop} {
+            break
+        }
+        set previous [list $t $v]
     }
-    set span [expr {[lindex $previous 0] - $start}]
-    if {$span <= 0.0} {
-        error "no samples in window $start to $stop"
-    }
+    set span [expr {$stop - $start}]
     set a [expr {2.0 * $in_phase / $span}]
     set b [expr {-2.0 * $quadrature / $span}]
     set amplitude [expr {hypot($a, $b)}]

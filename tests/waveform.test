@@ -189,4 +189,52 @@ test modulation-wrong-frequency {crossings at another frequency fail} -body {
     waveform::phase_modulation $long_times [modulated $long_times 2.5e9 0.0] 5e9 0.1e-9 20e-9
 } -returnCodes error -match glob -result {missing zero crossing*}
 
+# ------------------------------------------------------------------------------
+# Fundamental on uneven steps
+# ------------------------------------------------------------------------------
+
+# Triangle of peak amplitude with its peaks at delay + k*period, sampled at its
+# corners and at uneven points between them, so the samples are exact. Its
+# fundamental is 8*amplitude/pi^2 at phase -360*frequency*delay.
+proc triangle {amplitude frequency delay periods} {
+    set period [expr {1.0 / $frequency}]
+    set fractions {0.0 0.07 0.31 0.33 0.8 0.5 0.61 0.9 0.97}
+    set times {}
+    set values {}
+    for {set k -1} {$k <= $periods} {incr k} {
+        foreach fraction [lsort -real $fractions] {
+            set t [expr {$delay + ($k + $fraction) * $period}]
+            set x [expr {$fraction <= 0.5 ? $fraction : 1.0 - $fraction}]
+            lappend times $t
+            lappend values [expr {$amplitude * (1.0 - 4.0 * $x)}]
+        }
+    }
+    return [list $times $values]
+}
+
+test uneven-amplitude {triangle on an uneven grid gives 8A/pi^2 exactly} -body {
+    lassign [triangle 0.5 5e9 13e-12 12] times values
+    lindex [waveform::fundamental $times $values 5e9 0.0 2e-9] 0
+} -match near -result [list [expr {8 * 0.5 / acos(-1.0)**2}] 1e-9]
+
+test uneven-phase {triangle delayed by 13 ps reads -23.4 degrees} -body {
+    lassign [triangle 0.5 5e9 13e-12 12] times values
+    lindex [waveform::fundamental $times $values 5e9 0.0 2e-9] 1
+} -match near -result {-23.4 1e-6}
+
+test uneven-phase-sign {triangle advanced by 13 ps reads +23.4 degrees} -body {
+    lassign [triangle 0.5 5e9 -13e-12 12] times values
+    lindex [waveform::fundamental $times $values 5e9 0.0 2e-9] 1
+} -match near -result {23.4 1e-6}
+
+test uneven-window {a window between samples is cut exactly} -body {
+    lassign [triangle 0.5 5e9 13e-12 12] times values
+    lindex [waveform::fundamental $times $values 5e9 0.0123e-9 1.0123e-9] 1
+} -match near -result {-23.4 1e-6}
+
+test uneven-coarse-sine {a 5 GHz sine at 10 ps steps keeps its phase within 0.01 degree} -body {
+    set coarse [grid 0.0 4e-9 10e-12]
+    lindex [waveform::fundamental $coarse [sine $coarse 0.4 5e9 30.0] 5e9 0.0 3.8e-9] 1
+} -match near -result {30.0 0.01}
+
 cleanupTests
