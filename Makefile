@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test tcltest signoff calibrate clock_shift late_lo plots clean
+.PHONY: all netlists rtl test tcltest signoff calibrate clock_shift late_lo ripple_drift accuracy plots clean
 
 all: netlists rtl
 
@@ -23,11 +23,15 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
-rtl: build/ulliq_sar.vvp
+rtl: build/ulliq_sar.vvp build/ulliq_trim_check.vvp
 
 build/ulliq_sar.vvp: rtl/ulliq_sar.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+build/ulliq_trim_check.vvp: tb/ulliq_trim_check.sv rtl/ulliq_sar.sv
+	@mkdir -p build
+	iverilog -g2012 -s ulliq_trim_check -o $@ $^
 
 test: all tcltest signoff
 
@@ -54,6 +58,14 @@ clock_shift: all
 late_lo: all
 	signoff sim signoff/ulliq.toml calibrate --corner tt --at flo=3.5e9 --at alo=0.3 \
 	  --at lostart=111e-9 --samples 0 -j 1 --out build/late_lo
+
+# ripple bench without ripple, for the drift after DONE alone
+ripple_drift: all
+	signoff sim signoff/ulliq.toml ripple --corner tt,slow --at ripple=0 -j 2 --out build/ripple_drift
+
+# solver settings against a converged reference at fixed code 32
+accuracy: all
+	JOBS=$(JOBS) tclsh scripts/accuracy.tcl
 
 # datasheet plots, committed under doc/
 plots: all

@@ -13,10 +13,6 @@ calibrate: whole-circuit trim after reset release
 vavdd  avdd_s 0 {vdd}
 ravdd  avdd_s avdd 0.1
 
-* reset released 1 ns after the first falling edge of CLK
-vrst   rst_s 0 pwl(0 0 {11n + clkshift} 0 {11.2n + clkshift} {dvdd})
-rrst   rst_s rst_n 50
-
 .control
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n) v(done) v(code5) v(code4) v(code3) v(code2)

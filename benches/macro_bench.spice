@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * macro_bench.spice  sources and mixer load around the ULLIQ macro
 * ------------------------------------------------------------------------------
-* The including deck brings the macro, the SAR model, AVDD (node avdd behind
-* avdd_s) and RST_N. The LO starts at lostart and CLK is delayed by clkshift.
+* The including deck brings the macro, the SAR model and AVDD (node avdd behind
+* avdd_s), and may hold the reset by a release past its stop time. The LO
+* starts at lostart and CLK is delayed by clkshift.
 .param lostart=0 clkshift=0
 
 * ------------------------------------------------------------------------------
@@ -25,8 +26,18 @@ rlon   lo_n_s lo_n 50
 * ------------------------------------------------------------------------------
 * Clock behind 50 ohm, first falling edge at 10 ns plus clkshift
 * ------------------------------------------------------------------------------
-vclk   clk_s 0 pulse({dvdd} 0 {10n + clkshift} 200p 200p 9.8n 20n)
+* CLK is low at the operating point, so the StrongARM is in reset there.
+vclk   clk_s 0 pulse(0 {dvdd} {clkshift} 200p 200p 9.8n 20n)
 rclk   clk_s clk 50
+
+* ------------------------------------------------------------------------------
+* Reset behind 50 ohm
+* ------------------------------------------------------------------------------
+* RST_N asserts within the first 150 ps, so Icarus sees the power-on edge, and
+* is released at release, 1 ns after the first falling edge of CLK.
+.param release={11n + clkshift}
+vrst   rst_s 0 pwl(0 {dvdd} 50p {dvdd} 150p 0 {release} 0 {release + 200p} {dvdd})
+rrst   rst_s rst_n 50
 
 * ------------------------------------------------------------------------------
 * Macro and mixer switch load

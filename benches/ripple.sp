@@ -10,16 +10,15 @@ ripple: output phase modulation from AVDD ripple
 .include $ROOT/benches/macro_bench.spice
 .option method=gear reltol=1e-4
 
-* 30 mVpp, 100 MHz square with 1 ns edges, on from t = 0
-vavdd  avdd_s 0 pulse({vdd - 0.015} {vdd + 0.015} 0 1n 1n 4n 10n)
+* 100 MHz square with 1 ns edges, on from t = 0
+.param ripple=30m
+vavdd  avdd_s 0 pulse({vdd - ripple / 2} {vdd + ripple / 2} 0 1n 1n 4n 10n)
 ravdd  avdd_s avdd 0.1
-vrst   rst_s 0 pwl(0 0 {11n + clkshift} 0 {11.2n + clkshift} {dvdd})
-rrst   rst_s rst_n 50
 
 .control
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n) v(done)
-tran 2p 195n 0 2p
+tran 4p 203n 0 4p
 let i_p = v(i_p)
 let i_n = v(i_n)
 let q_p = v(q_p)

@@ -12,13 +12,14 @@ swing: output swing with the macro held in reset
 
 vavdd  avdd_s 0 {vdd}
 ravdd  avdd_s avdd 0.1
-vrst   rst_s 0 0
-rrst   rst_s rst_n 50
+
+* reset held for the whole run
+.param release=1
 
 .control
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n)
-tran 2p 12n 0 2p
+tran 4p 16n 0 4p
 let i_p = v(i_p)
 let i_n = v(i_n)
 let q_p = v(q_p)

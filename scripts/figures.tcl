@@ -71,18 +71,18 @@ proc figures::calibrate {table frequency release logic_supply} {
 # Swing in reset
 # ------------------------------------------------------------------------------
 
-# Columns time, i_p, i_n, q_p, q_n; smaller peak-to-peak of the two pairs over
-# the last 3 ns
+# Columns time, i_p, i_n, q_p, q_n; the smaller of the two pairs' swings,
+# taken as twice the fundamental over the last 4 ns, after the outputs settle
 proc figures::swing {table frequency} {
     set times [waveform::column $table time]
-    set periods [expr {int(floor(3e-9 * $frequency))}]
+    set periods [expr {int(floor(4e-9 * $frequency))}]
     set stop [lindex $times end]
     set start [expr {$stop - $periods / double($frequency)}]
     if {$start < [lindex $times 0]} {
         error "waveform shorter than $periods LO periods"
     }
-    set swing_i [waveform::peak_to_peak $times [figures::differential $table i_p i_n] $start $stop]
-    set swing_q [waveform::peak_to_peak $times [figures::differential $table q_p q_n] $start $stop]
+    set swing_i [expr {2.0 * [lindex [waveform::fundamental $times [figures::differential $table i_p i_n] $frequency $start $stop] 0]}]
+    set swing_q [expr {2.0 * [lindex [waveform::fundamental $times [figures::differential $table q_p q_n] $frequency $start $stop] 0]}]
     return [dict create swing_vpp [expr {min($swing_i, $swing_q)}] \
         swing_i_vpp $swing_i swing_q_vpp $swing_q]
 }
@@ -92,14 +92,15 @@ proc figures::swing {table frequency} {
 # ------------------------------------------------------------------------------
 
 # Columns time, i_p, i_n, q_p, q_n, done; the larger peak phase modulation of
-# I and Q from 2 ns after DONE
+# I and Q over two ripple periods from 10 ns after DONE, when the tune lines
+# and the detector's power-down have settled
 proc figures::ripple {table frequency release logic_supply} {
     set times [waveform::column $table time]
     set done [figures::done_time $table $release $logic_supply]
-    set start [expr {$done + 2e-9}]
-    set stop [lindex $times end]
-    if {$stop - $start < 10e-9 * (1.0 - 1e-9)} {
-        error "less than one ripple period after DONE"
+    set start [expr {$done + 10e-9}]
+    set stop [expr {$start + 20e-9}]
+    if {[lindex $times end] < $stop} {
+        error "less than two ripple periods from 10 ns after DONE"
     }
     set modulation_i [waveform::phase_modulation $times [figures::differential $table i_p i_n] $frequency $start $stop]
     set modulation_q [waveform::phase_modulation $times [figures::differential $table q_p q_n] $frequency $start $stop]
@@ -154,6 +155,53 @@ proc figures::detector {table frequency step_time} {
 # ------------------------------------------------------------------------------
 # Trim bracket
 # ------------------------------------------------------------------------------
+
+# Code held by the bits at time, MSB first
+proc figures::code_at {table time logic_supply} {
+    set times [waveform::column $table time]
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0 || $time > [lindex $times end]} {
+        error "no code sample at $time"
+    }
+    set code 0
+    foreach bit {5 4 3 2 1 0} {
+        set level [lindex [waveform::column $table code$bit] $index]
+        set code [expr {2 * $code + ($level > 0.5 * $logic_supply ? 1 : 0)}]
+    }
+    return $code
+}
+
+# Columns time, done, code5 to code0, det_p, det_n. After DONE the bench's
+# logic applies k-1 for one CLK period and then k+1, so k is read back from
+# the two codes; each detected error is the low-pass output averaged over the
+# last 5 ns before the next step.
+proc figures::trim_check {table release logic_supply} {
+    set done [figures::done_time $table $release $logic_supply]
+    set times [waveform::column $table time]
+    if {[lindex $times end] < $done + 39.5e-9} {
+        error "waveform ends before both steps after DONE are judged"
+    }
+    set below [figures::code_at $table [expr {$done + 10e-9}] $logic_supply]
+    set above [figures::code_at $table [expr {$done + 30e-9}] $logic_supply]
+    if {$above - $below == 2} {
+        set code [expr {$below + 1}]
+    } elseif {$below == 0 && $above == 1} {
+        set code 0
+    } elseif {$below == 62 && $above == 63} {
+        set code 63
+    } else {
+        error "codes $below and $above after DONE are no step around one code"
+    }
+    set detector [figures::differential $table det_p det_n]
+    set level_below [waveform::average $times $detector [expr {$done + 14.5e-9}] [expr {$done + 19.5e-9}]]
+    set level_above [waveform::average $times $detector [expr {$done + 34.5e-9}] [expr {$done + 39.5e-9}]]
+    return [dict create \
+        code           $code \
+        error_below_mv [expr {1e3 * $level_below}] \
+        error_above_mv [expr {1e3 * $level_above}] \
+        bracket        [figures::bracket $code $level_below $level_above] \
+        done_ns        [expr {($done - $release) * 1e9}]]
+}
 
 # 1 when the detected errors after the steps to k-1 and k+1 have opposite
 # signs, 0 when they do not or when k is railed

@@ -25,6 +25,9 @@ if {[catch {
         calibrate - trim {
             set result [figures::calibrate $table [setting SIGNOFF_FLO] $release [setting SIGNOFF_DVDD]]
         }
+        trim_check {
+            set result [figures::trim_check $table $release [setting SIGNOFF_DVDD]]
+        }
         swing {
             set result [figures::swing $table [setting SIGNOFF_FLO]]
         }

@@ -100,12 +100,12 @@ proc waveform::zero_crossings {times values start stop} {
 # Fourier and averages
 # ------------------------------------------------------------------------------
 
-# Fourier coefficient of the component at frequency over [start, stop], as
-# amplitude and phase in degrees of amplitude*cos(2*pi*f*t + phase). The
-# samples are taken as piecewise linear and each segment is integrated against
-# the cosine and sine in closed form, so uneven simulator steps cost no
-# accuracy; the window ends are interpolated.
-proc waveform::fundamental {times values frequency start stop} {
+# Fourier coefficients at frequency over count equal bins of [start, stop],
+# as a list of amplitude and phase in degrees of amplitude*cos(2*pi*f*t +
+# phase), one pair per bin. The samples are taken as piecewise linear and each
+# piece is integrated against the cosine and sine in closed form, so uneven
+# simulator steps cost no accuracy; the bin edges are interpolated.
+proc waveform::projections {times values frequency start stop count} {
     if {$stop <= $start} {
         error "empty window $start to $stop"
     }
@@ -113,26 +113,37 @@ proc waveform::fundamental {times values frequency start stop} {
         error "window $start to $stop lies outside the waveform"
     }
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
-    set in_phase 0.0
-    set quadrature 0.0
+    set width [expr {($stop - $start) / double($count)}]
+    set in_phase [lrepeat $count 0.0]
+    set quadrature [lrepeat $count 0.0]
     set previous {}
     foreach t $times v $values {
-        if {$previous ne {}} {
+        if {$previous ne {} && $t > $start && $t > [lindex $previous 0]} {
             lassign $previous t0 v0
+            set slope [expr {($v - $v0) / ($t - $t0)}]
             set a [expr {max($t0, $start)}]
-            set b [expr {min($t, $stop)}]
-            if {$b > $a && $t > $t0} {
-                set slope [expr {($v - $v0) / ($t - $t0)}]
+            while {$a < min($t, $stop)} {
+                # a piece that starts on a bin edge belongs to the next bin
+                set bin [expr {int(floor(($a - $start) / $width))}]
+                if {$start + ($bin + 1) * $width <= $a} {
+                    incr bin
+                }
+                set bin [expr {min($count - 1, $bin)}]
+                set b [expr {min($t, $stop, $start + ($bin + 1) * $width)}]
+                if {$b <= $a} {
+                    set b [expr {min($t, $stop)}]
+                }
                 set va [expr {$v0 + $slope * ($a - $t0)}]
                 set vb [expr {$v0 + $slope * ($b - $t0)}]
                 set ca [expr {cos($omega * $a)}]
                 set sa [expr {sin($omega * $a)}]
                 set cb [expr {cos($omega * $b)}]
                 set sb [expr {sin($omega * $b)}]
-                set in_phase [expr {$in_phase + ($vb * $sb - $va * $sa) / $omega \
-                    + $slope * ($cb - $ca) / ($omega * $omega)}]
-                set quadrature [expr {$quadrature - ($vb * $cb - $va * $ca) / $omega \
-                    + $slope * ($sb - $sa) / ($omega * $omega)}]
+                lset in_phase $bin [expr {[lindex $in_phase $bin] \
+                    + ($vb * $sb - $va * $sa) / $omega + $slope * ($cb - $ca) / ($omega * $omega)}]
+                lset quadrature $bin [expr {[lindex $quadrature $bin] \
+                    - ($vb * $cb - $va * $ca) / $omega + $slope * ($sb - $sa) / ($omega * $omega)}]
+                set a $b
             }
         }
         if {$t >= $stop} {
@@ -140,14 +151,21 @@ proc waveform::fundamental {times values frequency start stop} {
         }
         set previous [list $t $v]
     }
-    set span [expr {$stop - $start}]
-    set a [expr {2.0 * $in_phase / $span}]
-    set b [expr {-2.0 * $quadrature / $span}]
-    set amplitude [expr {hypot($a, $b)}]
-    set phase [expr {atan2($b, $a) * 180.0 / acos(-1.0)}]
-    return [list $amplitude $phase]
+    set result {}
+    foreach c $in_phase s $quadrature {
+        set a [expr {2.0 * $c / $width}]
+        set b [expr {-2.0 * $s / $width}]
+        lappend result [expr {hypot($a, $b)}] [expr {atan2($b, $a) * 180.0 / acos(-1.0)}]
+    }
+    return $result
 }
 
+# Amplitude and phase of the component at frequency over [start, stop]
+proc waveform::fundamental {times values frequency start stop} {
+    waveform::projections $times $values $frequency $start $stop 1
+}
+
+# Mean over [start, stop] of the samples taken as piecewise linear
 proc waveform::average {times values start stop} {
     if {$stop <= $start} {
         error "empty window $start to $stop"
@@ -155,22 +173,27 @@ proc waveform::average {times values start stop} {
     if {[lindex $times end] < $stop} {
         error "waveform ends before $stop"
     }
+    if {[lindex $times 0] > $start} {
+        error "waveform starts after $start"
+    }
     set sum 0.0
     set previous {}
     foreach t $times v $values {
-        if {$t < $start || $t > $stop} {
-            continue
-        }
-        if {$previous ne {}} {
+        if {$previous ne {} && $t > $start && $t > [lindex $previous 0]} {
             lassign $previous t0 v0
-            set sum [expr {$sum + 0.5 * ($v + $v0) * ($t - $t0)}]
+            set a [expr {max($t0, $start)}]
+            set b [expr {min($t, $stop)}]
+            set slope [expr {($v - $v0) / ($t - $t0)}]
+            set va [expr {$v0 + $slope * ($a - $t0)}]
+            set vb [expr {$v0 + $slope * ($b - $t0)}]
+            set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        if {$t >= $stop} {
+            break
         }
         set previous [list $t $v]
     }
-    if {$previous eq {}} {
-        error "no samples in window $start to $stop"
-    }
-    return [expr {$sum / ([lindex $previous 0] - $start)}]
+    return [expr {$sum / ($stop - $start)}]
 }
 
 proc waveform::peak_to_peak {times values start stop} {
@@ -205,28 +228,42 @@ proc waveform::phase_error {phase_i phase_q} {
     return [expr {abs([waveform::phase_offset $phase_i $phase_q])}]
 }
 
-# Half the peak-to-peak deviation in degrees of the rising zero crossings
-# from a uniform grid at frequency, over [start, stop]
+# Half the peak-to-peak swing in degrees of the phase of the fundamental,
+# taken over each whole LO period in [start, stop]. A phase that jumps by more
+# than 45 degrees between periods is no steady signal at frequency.
 proc waveform::phase_modulation {times values frequency start stop} {
-    set crossings [waveform::zero_crossings $times $values $start $stop]
-    set count [llength $crossings]
+    set count [expr {int(floor(($stop - $start) * $frequency + 1e-6))}]
     if {$count < 4} {
-        error "only $count zero crossings in $start to $stop"
+        error "only $count LO periods in $start to $stop"
     }
-    set period [expr {1.0 / $frequency}]
-    set first [lindex $crossings 0]
+    set stop [expr {$start + $count / double($frequency)}]
+    set bins [waveform::projections $times $values $frequency $start $stop $count]
+    set amplitudes {}
+    foreach {amplitude phase} $bins {
+        lappend amplitudes $amplitude
+    }
+    set largest [tcl::mathfunc::max {*}$amplitudes]
+    if {$largest <= 0.0} {
+        error "no signal at $frequency in $start to $stop"
+    }
+    set reference [lindex $bins 1]
     set deviations {}
+    set last 0.0
     set index 0
-    foreach t $crossings {
-        set cycles [expr {round(($t - $first) / $period)}]
-        if {$cycles != $index} {
-            error "missing zero crossing near $t"
+    foreach {amplitude phase} $bins {
+        if {$amplitude < 0.1 * $largest} {
+            error "no signal at $frequency in LO period $index from $start"
         }
-        lappend deviations [expr {$t - $first - $cycles * $period}]
+        set deviation [expr {fmod(fmod($phase - $reference, 360.0) + 540.0, 360.0) - 180.0}]
+        if {abs($deviation - $last) > 45.0} {
+            error "phase jumps by [format %.1f [expr {$deviation - $last}]] degrees in LO period $index from $start"
+        }
+        lappend deviations $deviation
+        set last $deviation
         incr index
     }
     set spread [expr {[tcl::mathfunc::max {*}$deviations] - [tcl::mathfunc::min {*}$deviations]}]
-    return [expr {0.5 * $spread * $frequency * 360.0}]
+    return [expr {0.5 * $spread}]
 }
 
 proc waveform::imbalance {amplitude_i amplitude_q} {

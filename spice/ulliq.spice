@@ -24,8 +24,11 @@ asar   [clk_d rst_d cmp_d] [code_d5 code_d4 code_d3 code_d2 code_d1 code_d0 done
 +      ulliq_sar_cosim
 
 * logic to kit cells driving the front end and the pins
-adac   [code_d5 code_d4 code_d3 code_d2 code_d1 code_d0 done_d det_en_d]
-+      [SAR5 SAR4 SAR3 SAR2 SAR1 SAR0 SARDONE SARDET] ulliq_from_logic
+* Until Icarus has evaluated, the bridges give the state of a held reset
+* (code 32, DET_EN high), so the operating point is that of silicon in reset.
+adach  [code_d5 det_en_d] [SAR5 SARDET] ulliq_from_logic_high
+adacl  [code_d4 code_d3 code_d2 code_d1 code_d0 done_d]
++      [SAR4 SAR3 SAR2 SAR1 SAR0 SARDONE] ulliq_from_logic
 xbc5   CODE5 SAR5    DVDD DVSS sg13g2_buf_2
 xbc4   CODE4 SAR4    DVDD DVSS sg13g2_buf_2
 xbc3   CODE3 SAR3    DVDD DVSS sg13g2_buf_2
@@ -41,6 +44,8 @@ xbdet  DET_EN SARDET DVDD DVSS sg13g2_buf_1
 .model ulliq_to_logic adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 + rise_delay=50p fall_delay=50p
 .model ulliq_from_logic dac_bridge out_low=0 out_high={dvdd} out_undef=0
++ t_rise=50p t_fall=50p
+.model ulliq_from_logic_high dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd}
 + t_rise=50p t_fall=50p
 
 .ends ulliq

@@ -7,21 +7,19 @@ module ulliq_sar_reset_tb;
 
   localparam real HALF_PERIOD = 10.0;
 
-  // RST_N is low from time 0 with no edge, as at power-up, and the comparator
-  // output is unknown until its first strobe.
+  // RST_N is asserted with an edge at time 0, as a power-on reset does, and
+  // the comparator output is unknown until its first strobe.
   logic       clk      = 1'b1;
   logic       clock_on = 1'b1;
-  logic       rst_n    = 1'b0;
+  logic       rst_n;
   logic       cmp      = 1'bx;
   logic [7:0] pattern  = 8'hb5;
   logic [5:0] code;
   logic       done;
   logic       det_en;
 
-  int samples        = 0;
-  int unknowns       = 0;
-  int early_samples  = 0;
-  int early_unknowns = 0;
+  int samples  = 0;
+  int unknowns = 0;
 
   // Clock, first falling edge at 10 ns
   always begin
@@ -79,16 +77,13 @@ module ulliq_sar_reset_tb;
   // Stimulus
   initial begin : stimulus
 
-    // Power-up before the first clock edge
-    // Without an edge on RST_N the RTL registers stay unknown until the first
-    // falling edge of CLK, so this window is reported and not counted.
-    repeat (9) begin
-      #1;
-      early_samples++;
-      early_unknowns += unknown_bits();
-    end
-
-    // Power-up after the first falling edge
+    // Power-on reset
+    // The assertion is a nonblocking update, so every flop is already waiting
+    // on its reset edge when it comes.
+    rst_n <= 1'b0;
+    #0.1;
+    sample("power-up, 0.1 ns after assertion");
+    sample_for("power-up, before the first falling edge", 9.0);
     @(negedge clk);
     #0.1;
     sample("power-up, first falling edge");
@@ -139,9 +134,6 @@ module ulliq_sar_reset_tb;
     rst_n = 1'b1;
     sample_for("search after stopped-clock reset", 200.0);
 
-    if (early_unknowns > 0)
-      $display("before the first falling edge of CLK: %0d unknown output bits in %0d samples, not counted",
-               early_unknowns, early_samples);
     $display("samples = %0d", samples);
     $display("reset_unknowns = %0d", unknowns);
     $finish;

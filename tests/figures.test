@@ -110,8 +110,8 @@ test swing-missing-column {a table without Q fails} -body {
 # Ripple
 # ------------------------------------------------------------------------------
 
-proc rippled {peak_i peak_q} {
-    set times [grid 0.0 40e-9 2e-12]
+proc rippled {peak_i peak_q {done_at 15e-9}} {
+    set times [grid 0.0 50e-9 2e-12]
     set omega [expr {2.0 * acos(-1.0) * 5e9}]
     set table [dict create time $times]
     foreach name {i q} peak [list $peak_i $peak_q] shift {0.0 90.0} {
@@ -121,7 +121,7 @@ proc rippled {peak_i peak_q} {
         dict set table ${name}_p [lmap v $half {expr {0.8 + $v}}]
         dict set table ${name}_n [lmap v $half {expr {0.8 - $v}}]
     }
-    dict set table done [step_at $times 15e-9 0.0 1.2]
+    dict set table done [step_at $times $done_at 0.0 1.2]
     return $table
 }
 
@@ -134,8 +134,12 @@ test ripple-worst-i {I modulated more than Q} -body {
 } -match near -result {0.8 0.03}
 
 test ripple-no-done {a run without DONE fails} -body {
-    figures::ripple [dict replace [rippled 0.3 0.3] done [lrepeat 20001 0.0]] 5e9 11e-9 1.2
+    figures::ripple [dict replace [rippled 0.3 0.3] done [lrepeat 25001 0.0]] 5e9 11e-9 1.2
 } -returnCodes error -match glob -result {no rise crossing*}
+
+test ripple-short {DONE too late for two ripple periods of settled run fails} -body {
+    figures::ripple [rippled 0.3 0.3 25e-9] 5e9 11e-9 1.2
+} -returnCodes error -match glob -result {less than two ripple periods*}
 
 # ------------------------------------------------------------------------------
 # Detector
@@ -229,5 +233,57 @@ test bracket-rail-high {code 63 never brackets} -body {
 test segments-outside {a code step beyond the run fails} -body {
     figures::segments [detected -2.5 2.5 8.0 0.0] 3.5e9 90e-9
 } -returnCodes error -match glob -result {*outside the waveform}
+
+# Run with DONE at 171 ns, code search before it, then below for 20 ns and
+# above after, the low-pass at level_below and level_above volts
+proc trimmed {below above level_below level_above {stop 215e-9}} {
+    set times [grid 0.0 $stop 0.1e-9]
+    set table [dict create time $times done [step_at $times 171e-9 0.0 1.2]]
+    foreach t $times {
+        set code [expr {$t < 171.05e-9 ? 21 : ($t < 191.05e-9 ? $below : $above)}]
+        foreach bit {5 4 3 2 1 0} {
+            dict lappend table code$bit [expr {($code >> $bit) & 1 ? 1.2 : 0.0}]
+        }
+        set level [expr {$t < 171.05e-9 ? 0.0 : ($t < 191.05e-9 ? $level_below : $level_above)}]
+        dict lappend table det_p [expr {0.6 + 0.5 * $level}]
+        dict lappend table det_n [expr {0.6 - 0.5 * $level}]
+    }
+    return $table
+}
+
+test trim-check-code {codes 36 then 38 read back k = 37} -body {
+    dict get [figures::trim_check [trimmed 36 38 -0.003 0.002] 11e-9 1.2] code
+} -result 37
+
+test trim-check-levels {each level belongs to its own step} -body {
+    set result [figures::trim_check [trimmed 36 38 -0.003 0.002] 11e-9 1.2]
+    list [format %.3f [dict get $result error_below_mv]] [format %.3f [dict get $result error_above_mv]]
+} -result {-3.000 2.000}
+
+test trim-check-bracket {opposite levels bracket} -body {
+    dict get [figures::trim_check [trimmed 36 38 -0.003 0.002] 11e-9 1.2] bracket
+} -result 1
+
+test trim-check-no-bracket {equal signs do not bracket} -body {
+    dict get [figures::trim_check [trimmed 36 38 0.003 0.002] 11e-9 1.2] bracket
+} -result 0
+
+test trim-check-rail-low {codes 0 then 1 read k = 0 and no bracket} -body {
+    set result [figures::trim_check [trimmed 0 1 -0.003 0.002] 11e-9 1.2]
+    list [dict get $result code] [dict get $result bracket]
+} -result {0 0}
+
+test trim-check-rail-high {codes 62 then 63 read k = 63 and no bracket} -body {
+    set result [figures::trim_check [trimmed 62 63 -0.003 0.002] 11e-9 1.2]
+    list [dict get $result code] [dict get $result bracket]
+} -result {63 0}
+
+test trim-check-garbled {codes that are no step around one code fail} -body {
+    figures::trim_check [trimmed 30 35 -0.003 0.002] 11e-9 1.2
+} -returnCodes error -match glob -result {codes 30 and 35*}
+
+test trim-check-short {a run that stops before the second step is judged fails} -body {
+    figures::trim_check [trimmed 36 38 -0.003 0.002 205e-9] 11e-9 1.2
+} -returnCodes error -match glob -result {*ends before*}
 
 cleanupTests

@@ -112,6 +112,14 @@ test average-known {average of a ramp from 0 to 2} -body {
     waveform::average {0 1 2} {0 1 2} 0 2
 } -match near -result {1.0 1e-12}
 
+test average-between-samples {a window between samples is cut exactly} -body {
+    waveform::average {0 1 2} {0 1 4} 0.5 1.5
+} -match near -result {1.25 1e-12}
+
+test average-early {a window before the waveform fails} -body {
+    waveform::average {1 2 3} {0 1 2} 0 2
+} -returnCodes error -match glob -result {*starts after*}
+
 test average-short {a window past the end fails} -body {
     waveform::average {0 1 2} {0 1 2} 0 3
 } -returnCodes error -match glob -result {*ends before*}
@@ -183,11 +191,32 @@ test modulation-clean {a clean sine reads zero} -body {
 
 test modulation-dead {a flat signal fails} -body {
     waveform::phase_modulation {0 1e-9 2e-9} {0 0 0} 5e9 0 2e-9
-} -returnCodes error -match glob -result {only 0 zero crossings*}
+} -returnCodes error -match glob -result {*no signal*}
 
-test modulation-wrong-frequency {crossings at another frequency fail} -body {
+test modulation-wrong-frequency {a signal at another frequency fails} -body {
     waveform::phase_modulation $long_times [modulated $long_times 2.5e9 0.0] 5e9 0.1e-9 20e-9
-} -returnCodes error -match glob -result {missing zero crossing*}
+} -returnCodes error -match glob -result {phase jumps*}
+
+test modulation-short {a window under four LO periods fails} -body {
+    waveform::phase_modulation $long_times [modulated $long_times 5e9 2.0] 5e9 0.1e-9 0.7e-9
+} -returnCodes error -match glob -result {only 3 LO periods*}
+
+test modulation-coarse {2 degrees read 2 on uneven 7 to 13 ps steps} -body {
+    set coarse {}
+    set t 0.0
+    set k 0
+    while {$t < 20.1e-9} {
+        lappend coarse $t
+        set t [expr {$t + ($k % 3 == 0 ? 7e-12 : ($k % 3 == 1 ? 13e-12 : 10e-12))}]
+        incr k
+    }
+    waveform::phase_modulation $coarse [modulated $coarse 5e9 2.0] 5e9 0.1e-9 20e-9
+} -match near -result {2.0 0.02}
+
+test modulation-square {a limited square wave with 2 degrees reads 2} -body {
+    set values [lmap v [modulated $long_times 5e9 2.0] {expr {max(-0.4, min(0.4, 3.0 * $v))}}]
+    waveform::phase_modulation $long_times $values 5e9 0.1e-9 20e-9
+} -match near -result {2.0 0.05}
 
 # ------------------------------------------------------------------------------
 # Fundamental on uneven steps
@@ -236,5 +265,15 @@ test uneven-coarse-sine {a 5 GHz sine at 10 ps steps keeps its phase within 0.01
     set coarse [grid 0.0 4e-9 10e-12]
     lindex [waveform::fundamental $coarse [sine $coarse 0.4 5e9 30.0] 5e9 0.0 3.8e-9] 1
 } -match near -result {30.0 0.01}
+
+test projections-bin-edges {bins whose edges fall on samples read alike} -body {
+    set uniform [grid 0.0 4e-9 10e-12]
+    set bins [waveform::projections $uniform [sine $uniform 1.0 5e9 0.0] 5e9 0.1e-9 2.1e-9 10]
+    set amplitudes {}
+    foreach {amplitude phase} $bins {
+        lappend amplitudes $amplitude
+    }
+    expr {[tcl::mathfunc::max {*}$amplitudes] - [tcl::mathfunc::min {*}$amplitudes]}
+} -match near -result {0.0 1e-9}
 
 cleanupTests
