@@ -25,13 +25,14 @@ build/xschem/%.spice: xschem/%.sch
 
 rtl: build/ulliq_sar.vvp build/ulliq_trim_check.vvp
 
-build/ulliq_sar.vvp: rtl/ulliq_sar.sv
+# co-simulation images: the SAR, and the SAR stepping to k-1 and k+1 after DONE
+build/ulliq_sar.vvp: tb/ulliq_cosim.sv rtl/ulliq_sar.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s ulliq_cosim -o $@ $^
 
-build/ulliq_trim_check.vvp: tb/ulliq_trim_check.sv rtl/ulliq_sar.sv
+build/ulliq_trim_check.vvp: tb/ulliq_cosim.sv tb/ulliq_trim_check.sv rtl/ulliq_sar.sv
 	@mkdir -p build
-	iverilog -g2012 -s ulliq_trim_check -o $@ $^
+	iverilog -g2012 -DTRIM_CHECK -s ulliq_cosim -o $@ $^
 
 test: all tcltest signoff
 

@@ -8,16 +8,18 @@ calibrate: whole-circuit trim after reset release
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model ulliq_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/ulliq_sar.vvp"]
 .include $ROOT/benches/macro_bench.spice
-.option method=gear reltol=1e-4
+.include $ROOT/benches/solver.spice
 
 vavdd  avdd_s 0 {vdd}
 ravdd  avdd_s avdd 0.1
+
+.tran {ceiling} 192n 0 {ceiling}
 
 .control
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n) v(done) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(ibias) v(avdd_s) v(dvdd_s) v(vref_s) i(vavdd) i(vdvdd) i(vvref)
-tran 4p 192n 0 4p
+run
 
 * supplies, VREF and IBIAS
 let power = -(v(avdd_s) * i(vavdd) + v(dvdd_s) * i(vdvdd) + v(vref_s) * i(vvref)) + 50u * v(ibias)

@@ -8,7 +8,7 @@ detector: detector gain between two trim codes
 
 .param flo=3.5e9 alo=0.3 dvdd=1.2 vdd=1.2
 .include $ROOT/spice/ulliq_afe.spice
-.option method=gear reltol=1e-4
+.include $ROOT/benches/solver.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -72,10 +72,12 @@ cwin   i_n 0 20f
 cwqp   q_p 0 20f
 cwqn   q_n 0 20f
 
+.tran {ceiling} 80n 0 {ceiling}
+
 .control
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n) v(xafe.det_p) v(xafe.det_n)
-tran 4p 80n 0 4p
+run
 let i_p = v(i_p)
 let i_n = v(i_n)
 let q_p = v(q_p)

@@ -8,17 +8,19 @@ ripple: output phase modulation from AVDD ripple
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model ulliq_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/ulliq_sar.vvp"]
 .include $ROOT/benches/macro_bench.spice
-.option method=gear reltol=1e-4
+.include $ROOT/benches/solver.spice
 
 * 100 MHz square with 1 ns edges, on from t = 0
 .param ripple=30m
 vavdd  avdd_s 0 pulse({vdd - ripple / 2} {vdd + ripple / 2} 0 1n 1n 4n 10n)
 ravdd  avdd_s avdd 0.1
 
+.tran {ceiling} 203n 0 {ceiling}
+
 .control
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n) v(done)
-tran 4p 203n 0 4p
+run
 let i_p = v(i_p)
 let i_n = v(i_n)
 let q_p = v(q_p)

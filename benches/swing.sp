@@ -8,7 +8,7 @@ swing: output swing with the macro held in reset
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model ulliq_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/ulliq_sar.vvp"]
 .include $ROOT/benches/macro_bench.spice
-.option method=gear reltol=1e-4
+.include $ROOT/benches/solver.spice
 
 vavdd  avdd_s 0 {vdd}
 ravdd  avdd_s avdd 0.1
@@ -16,10 +16,12 @@ ravdd  avdd_s avdd 0.1
 * reset held for the whole run
 .param release=1
 
+.tran {ceiling} 16n 0 {ceiling}
+
 .control
 set num_threads=1
 save v(i_p) v(i_n) v(q_p) v(q_n)
-tran 4p 16n 0 4p
+run
 let i_p = v(i_p)
 let i_n = v(i_n)
 let q_p = v(q_p)

@@ -11,16 +11,18 @@ trim_check: calibration, then steps to codes k-1 and k+1
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .model ulliq_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/ulliq_trim_check.vvp"]
 .include $ROOT/benches/macro_bench.spice
-.option method=gear reltol=1e-4
+.include $ROOT/benches/solver.spice
 
 vavdd  avdd_s 0 {vdd}
 ravdd  avdd_s avdd 0.1
+
+.tran {ceiling} 212n 0 {ceiling}
 
 .control
 set num_threads=1
 save v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.xafe.det_p) v(xdut.xafe.det_n)
-tran 4p 212n 0 4p
+run
 let done = v(done)
 let code5 = v(code5)
 let code4 = v(code4)

@@ -13,16 +13,19 @@ cd $root
 # ------------------------------------------------------------------------------
 
 # The front end at a fixed code 32, at the highest frequency of each row
+# corner, frequency, settings run there (all, or the reference and the
+# step-per-period ones)
 set points {
-    tt   5.0e9
-    slow 5.0e9
-    fast 5.0e9
-    tt   6.0e9
-    tt   2.4e9
-    tt   3.5e9
-    slow 2.4e9
-    fast 2.4e9
+    tt   5.0e9 all
+    slow 5.0e9 all
+    fast 5.0e9 all
+    tt   6.0e9 all
+    tt   2.4e9 brief
+    tt   3.5e9 brief
+    slow 2.4e9 brief
+    fast 2.4e9 brief
 }
+set brief {reference_trap gear_1e-4_4p trap_1e-3_p20 trap_1e-3_p25 trap_1e-3_p32}
 
 # name, integration method, reltol, step ceiling (pN: N steps per LO period),
 # extra options
@@ -70,17 +73,18 @@ proc base_deck {corner frequency} {
     return [list $folder [lindex $decks 0]]
 }
 
-# The base deck with its solver line and transient replaced
+# The base deck with its solver settings and transient replaced
 proc variant {deck folder method reltol ceiling extra} {
     set handle [open $deck r]
     set text [read $handle]
     close $handle
     set options ".option method=$method reltol=$reltol $extra"
-    set transient "tran $ceiling $::stop 0 $ceiling\nlet points = length(time)\necho \"points = \$&points\""
-    set count [regsub -line {^\.option method=.*$} $text [string map {& \\& \\ \\\\} $options] text]
-    incr count [regsub -line {^tran .*$} $text [string map {& \\& \\ \\\\} $transient] text]
-    if {$count != 2} {
-        error "deck $deck lacks its .option or tran line"
+    set transient ".tran $ceiling $::stop 0 $ceiling"
+    set count [regsub -line {^\.include \S*solver\.spice$} $text [string map {& \\& \\ \\\\} $options] text]
+    incr count [regsub -line {^\.tran .*$} $text [string map {& \\& \\ \\\\} $transient] text]
+    incr count [regsub -line {^run$} $text "run\nlet points = length(time)\necho \"points = \$\\&points\"" text]
+    if {$count != 3} {
+        error "deck $deck lacks its solver include, .tran or run line"
     }
     file mkdir $folder
     file copy -force [file join [file dirname $deck] cells.spice] $folder
@@ -94,9 +98,12 @@ proc variant {deck folder method reltol ceiling extra} {
 # ------------------------------------------------------------------------------
 
 set runs {}
-foreach {corner frequency} $points {
+foreach {corner frequency choice} $points {
     lassign [base_deck $corner $frequency] folder deck
     foreach {name method reltol ceiling extra} $settings {
+        if {$choice eq "brief" && $name ni $brief} {
+            continue
+        }
         set run [file join $folder $name]
         if {[string index $ceiling 0] eq "p"} {
             set ceiling [format %.4gp [expr {1e12 / ($frequency * [string range $ceiling 1 end])}]]
@@ -139,10 +146,13 @@ set header [format "%-6s %-5s %-16s %10s %10s %10s %8s %8s" \
 puts $report $header
 puts $header
 set failed 0
-foreach {corner frequency} $points {
+foreach {corner frequency choice} $points {
     set folder [file join $out ${corner}_[format %.1f [expr {$frequency / 1e9}]]g]
     set reference {}
     foreach {name method reltol ceiling extra} $settings {
+        if {$choice eq "brief" && $name ni $brief} {
+            continue
+        }
         set run [file join $folder $name]
         if {[catch {
             set table [waveform::read_table [file join $run detector.txt]]

@@ -19,15 +19,14 @@ xbrst  RST_BUF RST_N DVDD DVSS sg13g2_buf_1
 xbcmp  CMP_BUF CMP   DVDD DVSS sg13g2_buf_1
 aadc   [CLK_BUF RST_BUF CMP_BUF] [clk_d rst_d cmp_d] ulliq_to_logic
 
-* SAR, vector bits MSB first
-asar   [clk_d rst_d cmp_d] [code_d5 code_d4 code_d3 code_d2 code_d1 code_d0 done_d det_en_d]
+* SAR, vector bits MSB first; CODE5 and DET_EN cross inverted, so that the
+* low outputs of d_cosim before its first event are a held reset
+asar   [clk_d rst_d cmp_d] [code5_n_d code_d4 code_d3 code_d2 code_d1 code_d0 done_d det_en_n_d]
 +      ulliq_sar_cosim
 
 * logic to kit cells driving the front end and the pins
-* Until Icarus has evaluated, the bridges give the state of a held reset
-* (code 32, DET_EN high), so the operating point is that of silicon in reset.
-adach  [code_d5 det_en_d] [SAR5 SARDET] ulliq_from_logic_high
-adacl  [code_d4 code_d3 code_d2 code_d1 code_d0 done_d]
+adacn  [code5_n_d det_en_n_d] [SAR5 SARDET] ulliq_from_logic_inverted
+adac   [code_d4 code_d3 code_d2 code_d1 code_d0 done_d]
 +      [SAR4 SAR3 SAR2 SAR1 SAR0 SARDONE] ulliq_from_logic
 xbc5   CODE5 SAR5    DVDD DVSS sg13g2_buf_2
 xbc4   CODE4 SAR4    DVDD DVSS sg13g2_buf_2
@@ -45,7 +44,7 @@ xbdet  DET_EN SARDET DVDD DVSS sg13g2_buf_1
 + rise_delay=50p fall_delay=50p
 .model ulliq_from_logic dac_bridge out_low=0 out_high={dvdd} out_undef=0
 + t_rise=50p t_fall=50p
-.model ulliq_from_logic_high dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd}
+.model ulliq_from_logic_inverted dac_bridge out_low={dvdd} out_high=0 out_undef={dvdd}
 + t_rise=50p t_fall=50p
 
 .ends ulliq
