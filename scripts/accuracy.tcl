@@ -25,10 +25,13 @@ set points {
     slow 2.4e9 brief
     fast 2.4e9 brief
 }
-set brief {reference_trap gear_1e-4_4p trap_1e-3_p20 trap_1e-3_p25 trap_1e-3_p32}
+set brief {
+    reference_trap gear_1e-4_4p trap_1e-3_p20 trap_1e-3_p25 trap_1e-3_p32
+    trap_1e-3_8p trap_1e-3_8p_p32 trap_lte_1e-4_20p trap_lte_1e-3_12p
+}
 
-# name, integration method, reltol, step ceiling (pN: N steps per LO period),
-# extra options
+# name, integration method, reltol, step ceiling (Xp, or pN for N steps per
+# LO period, or Xp/pN for the smaller), extra options
 set settings {
     reference_gear  gear 1e-5 1p   {}
     reference_trap  trap 1e-5 1p   {}
@@ -42,6 +45,10 @@ set settings {
     trap_1e-3_p20   trap 1e-3 p20  klu
     trap_1e-3_p25   trap 1e-3 p25  klu
     trap_1e-3_p32   trap 1e-3 p32  klu
+    trap_1e-3_8p    trap 1e-3 8p   klu
+    trap_1e-3_8p_p32 trap 1e-3 8p/p32 klu
+    trap_lte_1e-4_20p trap 1e-4 20p {klu trtol=1}
+    trap_lte_1e-3_12p trap 1e-3 12p {klu trtol=1}
 }
 
 # Code 32 from the operating point; judged over 30 to 40 ns
@@ -71,6 +78,22 @@ proc base_deck {corner frequency} {
         error "expected one detector deck under $folder, found [llength $decks]"
     }
     return [list $folder [lindex $decks 0]]
+}
+
+# Step ceiling from Xp (picoseconds), pN (N steps per LO period) or Xp/pN
+# (the smaller of the two)
+proc step_ceiling {text frequency} {
+    set values {}
+    foreach part [split $text /] {
+        if {[regexp {^p([0-9]+)$} $part -> steps]} {
+            lappend values [expr {1e12 / ($frequency * $steps)}]
+        } elseif {[regexp {^([0-9.]+)p$} $part -> picoseconds]} {
+            lappend values $picoseconds
+        } else {
+            error "no step ceiling in '$text'"
+        }
+    }
+    return [format %.4gp [tcl::mathfunc::min {*}$values]]
 }
 
 # The base deck with its solver settings and transient replaced
@@ -105,9 +128,7 @@ foreach {corner frequency choice} $points {
             continue
         }
         set run [file join $folder $name]
-        if {[string index $ceiling 0] eq "p"} {
-            set ceiling [format %.4gp [expr {1e12 / ($frequency * [string range $ceiling 1 end])}]]
-        }
+        set ceiling [step_ceiling $ceiling $frequency]
         if {![file exists [file join $run detector.txt]]} {
             variant $deck $run $method $reltol $ceiling $extra
             lappend runs $run
