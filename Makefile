@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test tcltest signoff calibrate clock_shift late_lo ripple_drift accuracy plots clean
+.PHONY: all netlists rtl test tcltest signoff calibrate clock_shift late_lo ripple_drift accuracy crossings plots clean
 
 all: netlists rtl
 
@@ -67,6 +67,10 @@ ripple_drift: all
 # solver settings against a converged reference at fixed code 32
 accuracy: all
 	JOBS=$(JOBS) tclsh scripts/accuracy.tcl
+
+# block benches and the swing at the crossings of the operating ranges
+crossings: all
+	JOBS=$(JOBS) tclsh scripts/crossings.tcl
 
 # datasheet plots, committed under doc/
 plots: all
