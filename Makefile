@@ -5,13 +5,14 @@
 PDK_ROOT ?= /opt/pdk
 JOBS     ?= $(shell nproc)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test tcltest signoff calibrate clock_shift late_lo plots clean
+.PHONY: all netlists rtl layout test tcltest signoff calibrate clock_shift late_lo plots clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -29,13 +30,38 @@ build/ulliq_sar.vvp: rtl/ulliq_sar.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layout: build/gds/core.gds build/core_schematic.spice
+
+# Magic exits with 0 after a script error, so the log is checked too
+build/gds/core.gds: layout/core.tcl
+	@mkdir -p build/gds build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl \
+	  < /dev/null > magic.log 2>&1
+	@! grep -i "error" build/layout/magic.log || { echo "magic failed on layout/core.tcl"; exit 1; }
+	@test -s $@ || { echo "no layout for core"; exit 1; }
+
+# LVS reference: the leaf netlists and the core without its wire estimates
+build/core_schematic.spice: build/xschem/ppf.spice build/xschem/gilbert.spice \
+                            build/xschem/lpf.spice spice/core.spice
+	cat build/xschem/ppf.spice build/xschem/gilbert.spice build/xschem/lpf.spice > $@
+	grep -v core_wires spice/core.spice >> $@
+
+# layout picture for the datasheet, committed under doc/
+doc/core_layout.png: build/gds/core.gds scripts/layout_picture.py
+	klayout -zz -r scripts/layout_picture.py -rd gds=build/gds/core.gds -rd png=$@
+
 test: all tcltest signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
 signoff: all
-	@for config in signoff/ulliq.toml signoff/blocks.toml; do \
+	@for config in signoff/core.toml signoff/ulliq.toml signoff/blocks.toml; do \
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"

@@ -20,6 +20,11 @@ offset: detector and comparator offset referred to output phase
 .param drive={alo * filter_gain / 4}
 .option method=gear reltol=1e-4
 
+* The Gilbert pair and the low-pass are drawn inside the core, so this block
+* bench takes their schematics.
+.include $ROOT/build/xschem/gilbert.spice
+.include $ROOT/build/xschem/lpf.spice
+
 * ------------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------------

@@ -287,7 +287,7 @@ proc model::limiter_levels {filter frequency count} {
 # switch gates, the wiring and one Gilbert cell whose switching and
 # transconductor ports both sit on the limiter output
 proc model::limiter_deck {levels frequency} {
-    set body "$model::supplies\n$model::phase_load\n"
+    set body ".include \$ROOT/build/xschem/gilbert.spice\n$model::supplies\n$model::phase_load\n"
     append body "xbias  ibias vref det_en vbn vbn_det vb_ppf vb50 vb75 avdd 0 bias_gen\n"
     set index 0
     foreach level $levels {
@@ -388,6 +388,8 @@ proc model::comparator_inputs {} {
 # the strobe has died away.
 proc model::detector_deck {amplitude_i amplitude_q skew spread frequency} {
     set body "
+.include \$ROOT/build/xschem/gilbert.spice
+.include \$ROOT/build/xschem/lpf.spice
 .include \$ROOT/spice/core_wires.spice
 $model::supplies
 $model::phase_load

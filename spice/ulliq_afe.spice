@@ -2,7 +2,8 @@
 * ulliq_afe.spice  analog front end of ULLIQ
 * ------------------------------------------------------------------------------
 
-.include core.spice
+* The core (filter, detector pair and low-pass) comes from its extracted
+* layout, which signoff supplies. Its schematic is spice/core.spice.
 .include afe_wires.spice
 
 .subckt ulliq_afe LO_P LO_N I_P I_N Q_P Q_N

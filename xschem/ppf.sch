@@ -49,8 +49,8 @@ C {lab_pin.sym} 720 -340 0 0 {name=l20 lab=TUNE_Q}
 C {lab_pin.sym} 760 -310 0 1 {name=l21 lab=OQ_P}
 C {lab_pin.sym} 760 -340 0 1 {name=l22 lab=AVSS}
 C {sg13g2_pr/cap_cmim.sym} 860 -340 0 0 {name=CQP model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 -370 0 0 {name=l23 lab=IN_P}
-C {lab_pin.sym} 860 -310 0 0 {name=l24 lab=OQ_P}
+C {lab_pin.sym} 860 -370 0 0 {name=l23 lab=OQ_P}
+C {lab_pin.sym} 860 -310 0 0 {name=l24 lab=IN_P}
 C {sg13g2_pr/rppd.sym} 640 -200 0 0 {name=RQN w=2e-6 l=3.6e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -230 0 0 {name=l25 lab=VB_PPF}
 C {lab_pin.sym} 640 -170 0 0 {name=l26 lab=OQ_N}
@@ -60,8 +60,8 @@ C {lab_pin.sym} 720 -200 0 0 {name=l28 lab=TUNE_Q}
 C {lab_pin.sym} 760 -170 0 1 {name=l29 lab=OQ_N}
 C {lab_pin.sym} 760 -200 0 1 {name=l30 lab=AVSS}
 C {sg13g2_pr/cap_cmim.sym} 860 -200 0 0 {name=CQN model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 860 -230 0 0 {name=l31 lab=IN_N}
-C {lab_pin.sym} 860 -170 0 0 {name=l32 lab=OQ_N}
+C {lab_pin.sym} 860 -230 0 0 {name=l31 lab=OQ_N}
+C {lab_pin.sym} 860 -170 0 0 {name=l32 lab=IN_N}
 T {--- driven-node bias to VB_PPF ---} 200 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 240 -20 0 0 {name=RBP w=0.5e-6 l=8e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -50 0 0 {name=l33 lab=IN_P}
