@@ -65,12 +65,24 @@ test: all tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
+# Every configuration in signoff/ at once: the whole circuit on JOBS workers,
+# the others on two each beside it, so that they fill the cores its long
+# calibrations leave idle at the end
+SIDE_CONFIGS := $(filter-out signoff/ulliq.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	@for config in signoff/core.toml signoff/ulliq.toml signoff/blocks.toml; do \
-	  signoff run -j $(JOBS) $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j 2 $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run -j $(JOBS) signoff/ulliq.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "Open items (signoff/pending):"; \
+	grep -v '^\s*\(#\|$$\)' signoff/pending; \
+	exit $$status
 
 # one calibration at the typical corner, 3.5 GHz, largest input
 calibrate: all
