@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout test tcltest signoff calibrate clock_shift late_lo ripple_drift accuracy crossings plots clean
+.PHONY: all netlists rtl layout test tcltest signoff calibrate clock_shift late_lo ripple_drift ripple_band full_drive accuracy crossings plots clean
 
 all: netlists rtl layout
 
@@ -101,6 +101,15 @@ late_lo: all
 # ripple bench without ripple, for the drift after DONE alone
 ripple_drift: all
 	signoff sim signoff/ulliq.toml ripple --corner tt,slow --at ripple=0 -j 2 --out build/ripple_drift
+
+# ripple at the lower band frequencies, typical and slow
+ripple_band: all
+	signoff sim signoff/ulliq.toml ripple --corner tt,slow --at flo=2.4e9,3.5e9 -j 4 --out build/ripple_band
+
+# calibrations from the largest input at the band edges, slow and fast
+full_drive: all
+	signoff sim signoff/ulliq.toml calibrate --corner slow,fast --at alo=0.6 --at flo=2.4e9,5.0e9 \
+	  --samples 0 -j 4 --out build/full_drive
 
 # solver settings against a converged reference at fixed code 32
 accuracy: all
