@@ -3,8 +3,7 @@ detector: detector gain between two trim codes
 * detector.sp  detector gain between two trim codes
 * ------------------------------------------------------------------------------
 * Codes 28 and 36 lie about 5 degrees apart. CLK is held low, so the
-* comparator stays in reset and does not kick back into the low-pass. The
-* trim check runs this deck from code k to k-1 and to k+1.
+* comparator stays in reset and does not kick back into the low-pass.
 
 .param flo=3.5e9 alo=0.3 dvdd=1.2 vdd=1.2
 .include $ROOT/spice/ulliq_afe.spice
@@ -30,22 +29,47 @@ rlop   lo_p_s lo_p 50
 rlon   lo_n_s lo_n 50
 
 * ------------------------------------------------------------------------------
-* Code code_a until 40 ns, then code_b, behind 50 ohm
+* Tap and group selects of code code_a until 40 ns, then of code_b, active low
+* and behind 50 ohm
 * ------------------------------------------------------------------------------
 .param code_a=28 code_b=36
-.func bit(code, n) {floor(code / pow(2, n)) - 2 * floor(code / pow(2, n + 1))}
-vb5    b5_s 0 pwl(0 {dvdd * bit(code_a, 5)} 40n {dvdd * bit(code_a, 5)} 40.1n {dvdd * bit(code_b, 5)})
-vb4    b4_s 0 pwl(0 {dvdd * bit(code_a, 4)} 40n {dvdd * bit(code_a, 4)} 40.1n {dvdd * bit(code_b, 4)})
-vb3    b3_s 0 pwl(0 {dvdd * bit(code_a, 3)} 40n {dvdd * bit(code_a, 3)} 40.1n {dvdd * bit(code_b, 3)})
-vb2    b2_s 0 pwl(0 {dvdd * bit(code_a, 2)} 40n {dvdd * bit(code_a, 2)} 40.1n {dvdd * bit(code_b, 2)})
-vb1    b1_s 0 pwl(0 {dvdd * bit(code_a, 1)} 40n {dvdd * bit(code_a, 1)} 40.1n {dvdd * bit(code_b, 1)})
-vb0    b0_s 0 pwl(0 {dvdd * bit(code_a, 0)} 40n {dvdd * bit(code_a, 0)} 40.1n {dvdd * bit(code_b, 0)})
-rb5    b5_s b5 50
-rb4    b4_s b4 50
-rb3    b3_s b3 50
-rb2    b2_s b2 50
-rb1    b1_s b1 50
-rb0    b0_s b0 50
+.func tap_off(code, t) {(code - 8 * floor(code / 8)) == t ? 0 : 1}
+.func group_off(code, g) {floor(code / 8) == g ? 0 : 1}
+
+vt7    t7_s 0 pwl(0 {dvdd * tap_off(code_a, 7)} 40n {dvdd * tap_off(code_a, 7)} 40.1n {dvdd * tap_off(code_b, 7)})
+vt6    t6_s 0 pwl(0 {dvdd * tap_off(code_a, 6)} 40n {dvdd * tap_off(code_a, 6)} 40.1n {dvdd * tap_off(code_b, 6)})
+vt5    t5_s 0 pwl(0 {dvdd * tap_off(code_a, 5)} 40n {dvdd * tap_off(code_a, 5)} 40.1n {dvdd * tap_off(code_b, 5)})
+vt4    t4_s 0 pwl(0 {dvdd * tap_off(code_a, 4)} 40n {dvdd * tap_off(code_a, 4)} 40.1n {dvdd * tap_off(code_b, 4)})
+vt3    t3_s 0 pwl(0 {dvdd * tap_off(code_a, 3)} 40n {dvdd * tap_off(code_a, 3)} 40.1n {dvdd * tap_off(code_b, 3)})
+vt2    t2_s 0 pwl(0 {dvdd * tap_off(code_a, 2)} 40n {dvdd * tap_off(code_a, 2)} 40.1n {dvdd * tap_off(code_b, 2)})
+vt1    t1_s 0 pwl(0 {dvdd * tap_off(code_a, 1)} 40n {dvdd * tap_off(code_a, 1)} 40.1n {dvdd * tap_off(code_b, 1)})
+vt0    t0_s 0 pwl(0 {dvdd * tap_off(code_a, 0)} 40n {dvdd * tap_off(code_a, 0)} 40.1n {dvdd * tap_off(code_b, 0)})
+vg7    g7_s 0 pwl(0 {dvdd * group_off(code_a, 7)} 40n {dvdd * group_off(code_a, 7)} 40.1n {dvdd * group_off(code_b, 7)})
+vg6    g6_s 0 pwl(0 {dvdd * group_off(code_a, 6)} 40n {dvdd * group_off(code_a, 6)} 40.1n {dvdd * group_off(code_b, 6)})
+vg5    g5_s 0 pwl(0 {dvdd * group_off(code_a, 5)} 40n {dvdd * group_off(code_a, 5)} 40.1n {dvdd * group_off(code_b, 5)})
+vg4    g4_s 0 pwl(0 {dvdd * group_off(code_a, 4)} 40n {dvdd * group_off(code_a, 4)} 40.1n {dvdd * group_off(code_b, 4)})
+vg3    g3_s 0 pwl(0 {dvdd * group_off(code_a, 3)} 40n {dvdd * group_off(code_a, 3)} 40.1n {dvdd * group_off(code_b, 3)})
+vg2    g2_s 0 pwl(0 {dvdd * group_off(code_a, 2)} 40n {dvdd * group_off(code_a, 2)} 40.1n {dvdd * group_off(code_b, 2)})
+vg1    g1_s 0 pwl(0 {dvdd * group_off(code_a, 1)} 40n {dvdd * group_off(code_a, 1)} 40.1n {dvdd * group_off(code_b, 1)})
+vg0    g0_s 0 pwl(0 {dvdd * group_off(code_a, 0)} 40n {dvdd * group_off(code_a, 0)} 40.1n {dvdd * group_off(code_b, 0)})
+
+rt7    t7_s seltb7 50
+rt6    t6_s seltb6 50
+rt5    t5_s seltb5 50
+rt4    t4_s seltb4 50
+rt3    t3_s seltb3 50
+rt2    t2_s seltb2 50
+rt1    t1_s seltb1 50
+rt0    t0_s seltb0 50
+rg7    g7_s selgb7 50
+rg6    g6_s selgb6 50
+rg5    g5_s selgb5 50
+rg4    g4_s selgb4 50
+rg3    g3_s selgb3 50
+rg2    g2_s selgb2 50
+rg1    g1_s selgb1 50
+rg0    g0_s selgb0 50
+
 vclk   clk_s 0 0
 rclk   clk_s clk 50
 vdet   det_en_s 0 {dvdd}
@@ -54,7 +78,9 @@ rdet   det_en_s det_en 50
 * ------------------------------------------------------------------------------
 * Front end and mixer switch load
 * ------------------------------------------------------------------------------
-xafe   lo_p lo_n i_p i_n q_p q_n b5 b4 b3 b2 b1 b0 clk det_en cmp
+xafe   lo_p lo_n i_p i_n q_p q_n
++      seltb7 seltb6 seltb5 seltb4 seltb3 seltb2 seltb1 seltb0
++      selgb7 selgb6 selgb5 selgb4 selgb3 selgb2 selgb1 selgb0 clk det_en cmp
 +      vref ibias avdd 0 dvdd 0 ulliq_afe
 
 vsw    sw_s 0 0.6

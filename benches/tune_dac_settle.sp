@@ -6,36 +6,69 @@ tune_dac_settle: tune line settling after a code step
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/tune_dac.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/tune_dac_drive.spice
 .param vdd=1.2 dvdd=1.2
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
-* Supplies and reference
+* Logic supply and reference
 * ------------------------------------------------------------------------------
-vavdd  avdd_src  0         {vdd}
-ravdd  avdd_src  avdd      0.1
 vdvdd  dvdd_src  0         {dvdd}
 rdvdd  dvdd_src  dvdd      0.1
 vref   vref_src  0         1.0
 rref   vref_src  vref      50
 
 * ------------------------------------------------------------------------------
-* Code bits behind 50 ohm, 100 ps edges at 0.5 ns
+* Selects of start_code, then of target_code, behind 50 ohm, 100 ps edges at
+* 0.5 ns, into the kit inverters that drive the DAC in the macro
 * ------------------------------------------------------------------------------
-vb5  b5_src  0  pulse(0 0 0.5n 100p 100p 1u 2u)
-vb4  b4_src  0  pulse(0 0 0.5n 100p 100p 1u 2u)
-vb3  b3_src  0  pulse(0 0 0.5n 100p 100p 1u 2u)
-vb2  b2_src  0  pulse(0 0 0.5n 100p 100p 1u 2u)
-vb1  b1_src  0  pulse(0 0 0.5n 100p 100p 1u 2u)
-vb0  b0_src  0  pulse(0 0 0.5n 100p 100p 1u 2u)
-rb5  b5_src  b5  50
-rb4  b4_src  b4  50
-rb3  b3_src  b3  50
-rb2  b2_src  b2  50
-rb1  b1_src  b1  50
-rb0  b0_src  b0  50
+.param start_code=0 target_code=0
+.func tap_on(code, t) {(code - 8 * floor(code / 8)) == t ? 1 : 0}
+.func group_on(code, g) {floor(code / 8) == g ? 1 : 0}
 
-xdut b5 b4 b3 b2 b1 b0 vref tune_i tune_q avdd 0 dvdd 0 tune_dac
+vt7  t7_src  0  pulse({dvdd * tap_on(start_code, 7)} {dvdd * tap_on(target_code, 7)} 0.5n 100p 100p 1u 2u)
+vt6  t6_src  0  pulse({dvdd * tap_on(start_code, 6)} {dvdd * tap_on(target_code, 6)} 0.5n 100p 100p 1u 2u)
+vt5  t5_src  0  pulse({dvdd * tap_on(start_code, 5)} {dvdd * tap_on(target_code, 5)} 0.5n 100p 100p 1u 2u)
+vt4  t4_src  0  pulse({dvdd * tap_on(start_code, 4)} {dvdd * tap_on(target_code, 4)} 0.5n 100p 100p 1u 2u)
+vt3  t3_src  0  pulse({dvdd * tap_on(start_code, 3)} {dvdd * tap_on(target_code, 3)} 0.5n 100p 100p 1u 2u)
+vt2  t2_src  0  pulse({dvdd * tap_on(start_code, 2)} {dvdd * tap_on(target_code, 2)} 0.5n 100p 100p 1u 2u)
+vt1  t1_src  0  pulse({dvdd * tap_on(start_code, 1)} {dvdd * tap_on(target_code, 1)} 0.5n 100p 100p 1u 2u)
+vt0  t0_src  0  pulse({dvdd * tap_on(start_code, 0)} {dvdd * tap_on(target_code, 0)} 0.5n 100p 100p 1u 2u)
+vg7  g7_src  0  pulse({dvdd * group_on(start_code, 7)} {dvdd * group_on(target_code, 7)} 0.5n 100p 100p 1u 2u)
+vg6  g6_src  0  pulse({dvdd * group_on(start_code, 6)} {dvdd * group_on(target_code, 6)} 0.5n 100p 100p 1u 2u)
+vg5  g5_src  0  pulse({dvdd * group_on(start_code, 5)} {dvdd * group_on(target_code, 5)} 0.5n 100p 100p 1u 2u)
+vg4  g4_src  0  pulse({dvdd * group_on(start_code, 4)} {dvdd * group_on(target_code, 4)} 0.5n 100p 100p 1u 2u)
+vg3  g3_src  0  pulse({dvdd * group_on(start_code, 3)} {dvdd * group_on(target_code, 3)} 0.5n 100p 100p 1u 2u)
+vg2  g2_src  0  pulse({dvdd * group_on(start_code, 2)} {dvdd * group_on(target_code, 2)} 0.5n 100p 100p 1u 2u)
+vg1  g1_src  0  pulse({dvdd * group_on(start_code, 1)} {dvdd * group_on(target_code, 1)} 0.5n 100p 100p 1u 2u)
+vg0  g0_src  0  pulse({dvdd * group_on(start_code, 0)} {dvdd * group_on(target_code, 0)} 0.5n 100p 100p 1u 2u)
+
+rt7  t7_src  tap7  50
+rt6  t6_src  tap6  50
+rt5  t5_src  tap5  50
+rt4  t4_src  tap4  50
+rt3  t3_src  tap3  50
+rt2  t2_src  tap2  50
+rt1  t1_src  tap1  50
+rt0  t0_src  tap0  50
+rg7  g7_src  group7  50
+rg6  g6_src  group6  50
+rg5  g5_src  group5  50
+rg4  g4_src  group4  50
+rg3  g3_src  group3  50
+rg2  g2_src  group2  50
+rg1  g1_src  group1  50
+rg0  g0_src  group0  50
+
+xdrive  tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
++       group7 group6 group5 group4 group3 group2 group1 group0
++       seltb7 seltb6 seltb5 seltb4 seltb3 seltb2 seltb1 seltb0
++       selgb7 selgb6 selgb5 selgb4 selgb3 selgb2 selgb1 selgb0 dvdd 0 tune_dac_drive
+
+xdut  seltb7 seltb6 seltb5 seltb4 seltb3 seltb2 seltb1 seltb0
++     selgb7 selgb6 selgb5 selgb4 selgb3 selgb2 selgb1 selgb0
++     vref tune_i tune_q 0 dvdd 0 tune_dac
 
 * ------------------------------------------------------------------------------
 * Filter shunt gates and wiring on each line
@@ -65,12 +98,10 @@ end
 let taps[63] = v(vref)
 let ideal   = v(vref) * (0.5 + vector(64) / 126)
 let tap_err = 1000 * vecmax(abs(taps - ideal))
-let supply  = v(dvdd)
 let edge    = 0.55e-9
 let limit   = 2e-3
 set edge_value  = "$&edge"
 set limit_value = "$&limit"
-compose weights values 32 16 8 4 2 1
 
 * ------------------------------------------------------------------------------
 * Steps: 63 down to 0..20, 0 up to 43..63
@@ -87,26 +118,9 @@ while step < 42
     let start  = 0
     let target = step + 22
   end
-  let vstart  = supply * (floor(start / weights) - 2 * floor(start / weights / 2))
-  let vtarget = supply * (floor(target / weights) - 2 * floor(target / weights / 2))
-  let s5 = vstart[0]
-  let s4 = vstart[1]
-  let s3 = vstart[2]
-  let s2 = vstart[3]
-  let s1 = vstart[4]
-  let s0 = vstart[5]
-  let t5 = vtarget[0]
-  let t4 = vtarget[1]
-  let t3 = vtarget[2]
-  let t2 = vtarget[3]
-  let t1 = vtarget[4]
-  let t0 = vtarget[5]
-  alter @vb5[pulse] = [ $&s5 $&t5 0.5n 100p 100p 1u 2u ]
-  alter @vb4[pulse] = [ $&s4 $&t4 0.5n 100p 100p 1u 2u ]
-  alter @vb3[pulse] = [ $&s3 $&t3 0.5n 100p 100p 1u 2u ]
-  alter @vb2[pulse] = [ $&s2 $&t2 0.5n 100p 100p 1u 2u ]
-  alter @vb1[pulse] = [ $&s1 $&t1 0.5n 100p 100p 1u 2u ]
-  alter @vb0[pulse] = [ $&s0 $&t0 0.5n 100p 100p 1u 2u ]
+  alterparam start_code = $&start
+  alterparam target_code = $&target
+  reset
   let final_i = taps[target]
   let final_q = taps[63 - target]
   set final_i_value = "$&final_i"

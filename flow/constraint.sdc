@@ -30,8 +30,9 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n}]
 # synchroniser, so its pin carries no timing.
 set_false_path -from [get_ports rst_n]
 
-# Trim code to the tune DAC
-# The code must reach the DAC before the next comparator strobe.
-set_output_delay -max $code_setup -clock clk [get_ports {code[*] done det_en}]
-set_output_delay -min $code_hold  -clock clk [get_ports {code[*] done det_en}]
-set_load 0.02 [get_ports {code[*] done det_en}]
+# Trim code and tune DAC selects
+# The selects must reach the DAC before the next comparator strobe.
+set outputs [get_ports {code[*] tap_select[*] group_select[*] done det_en}]
+set_output_delay -max $code_setup -clock clk $outputs
+set_output_delay -min $code_hold  -clock clk $outputs
+set_load 0.02 $outputs

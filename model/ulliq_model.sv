@@ -240,13 +240,16 @@ module ulliq_model (
       cmp <= (comparator_sense * (detected_error - comparator_offset)) >= 0.0;
     end
 
+  // The model reads the code, so the DAC selects are left open.
   ulliq_sar search (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .cmp    (cmp),
-    .code   (code),
-    .done   (done),
-    .det_en (det_en)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .cmp          (cmp),
+    .code         (code),
+    .tap_select   (),
+    .group_select (),
+    .done         (done),
+    .det_en       (det_en)
   );
 
 endmodule

@@ -8,6 +8,8 @@ module ulliq_sar (
   input  logic       rst_n,
   input  logic       cmp,
   output logic [5:0] code,
+  output logic [7:0] tap_select,
+  output logic [7:0] group_select,
   output logic       done,
   output logic       det_en
 );
@@ -31,6 +33,9 @@ module ulliq_sar (
   // on the next falling edge, which also applies the next trial code.
   // cmp high means the detected error is not negative, so the trial bit clears.
   logic [5:0] trial;
+  logic [5:0] next_code;
+
+  assign next_code = (cmp ? (code & ~trial) : code) | (trial >> 1);
 
   always_ff @(negedge clk or negedge sync_n) begin
     if (!sync_n) begin
@@ -38,9 +43,23 @@ module ulliq_sar (
       trial <= 6'b100000;
       done  <= 1'b0;
     end else if (!done) begin
-      code  <= (cmp ? (code & ~trial) : code) | (trial >> 1);
+      code  <= next_code;
       trial <= trial >> 1;
       done  <= trial[0];
+    end
+  end
+
+  // Tune DAC selects, one-hot
+  // Registered from the next code rather than decoded from the code flops, so
+  // that each select line makes a single edge per trial. A decoder could
+  // glitch while the code bits settle and briefly join two taps on a tune line.
+  always_ff @(negedge clk or negedge sync_n) begin
+    if (!sync_n) begin
+      tap_select   <= 8'b0000_0001;
+      group_select <= 8'b0001_0000;
+    end else if (!done) begin
+      tap_select   <= 8'b1 << next_code[2:0];
+      group_select <= 8'b1 << next_code[5:3];
     end
   end
 

@@ -133,11 +133,14 @@ rlon   lo_n_s lo_n 50
 vclk   clk_s 0 0
 rclk   clk_s clk 50
 "
-    foreach bit {5 4 3 2 1 0} {
-        append body "vb$bit    b${bit}_s 0 0\nrb$bit    b${bit}_s b$bit 50\n"
+    foreach line {7 6 5 4 3 2 1 0} {
+        append body "vt$line    t${line}_s 0 0\nrt$line    t${line}_s seltb$line 50\n"
+        append body "vg$line    g${line}_s 0 0\nrg$line    g${line}_s selgb$line 50\n"
     }
     append body {
-xafe   lo_p lo_n i_p i_n q_p q_n b5 b4 b3 b2 b1 b0 clk det_en cmp
+xafe   lo_p lo_n i_p i_n q_p q_n
++      seltb7 seltb6 seltb5 seltb4 seltb3 seltb2 seltb1 seltb0
++      selgb7 selgb6 selgb5 selgb4 selgb3 selgb2 selgb1 selgb0 clk det_en cmp
 +      vref ibias avdd 0 dvdd 0 ulliq_afe
 xlip   i_p sw model_phase_load
 xlin   i_n sw model_phase_load
@@ -148,9 +151,11 @@ xlqn   q_n sw model_phase_load
 set num_threads=1
 }
     for {set code 0} {$code < 64} {incr code} {
-        foreach bit {5 4 3 2 1 0} {
-            set level [expr {($code >> $bit) & 1 ? $logic_supply : 0.0}]
-            append body "alter vb$bit dc = $level\n"
+        # one-hot selects, active low
+        foreach line {7 6 5 4 3 2 1 0} {
+            set tap_level [expr {($code & 7) == $line ? 0.0 : $logic_supply}]
+            set group_level [expr {($code >> 3) == $line ? 0.0 : $logic_supply}]
+            append body "alter vt$line dc = $tap_level\nalter vg$line dc = $group_level\n"
         }
         append body "ac lin 1 $frequency $frequency
 let drive = v(xafe.drv_p) - v(xafe.drv_n)

@@ -7,7 +7,8 @@
 .include afe_wires.spice
 
 .subckt ulliq_afe LO_P LO_N I_P I_N Q_P Q_N
-+ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CLK DET_EN CMP
++ SELTB7 SELTB6 SELTB5 SELTB4 SELTB3 SELTB2 SELTB1 SELTB0
++ SELGB7 SELGB6 SELGB5 SELGB4 SELGB3 SELGB2 SELGB1 SELGB0 CLK DET_EN CMP
 + VREF IBIAS AVDD AVSS DVDD DVSS
 
 * bias and references
@@ -25,7 +26,11 @@ xlimq  OQ_P OQ_N VBN VB75 Q_P Q_N AVDD AVSS lim_buf
 * code, while the SAR clears its trial bit on a high CMP. So the comparator
 * takes DET_N on its positive input.
 xcmp   DET_N DET_P CLK DET_EN CMP AVDD AVSS DVDD DVSS comparator
-xdac   CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VREF TUNE_I TUNE_Q AVDD AVSS DVDD DVSS tune_dac
+
+* tap and group selects arrive one-hot and active low
+xdac   SELTB7 SELTB6 SELTB5 SELTB4 SELTB3 SELTB2 SELTB1 SELTB0
++      SELGB7 SELGB6 SELGB5 SELGB4 SELGB3 SELGB2 SELGB1 SELGB0
++      VREF TUNE_I TUNE_Q AVSS DVDD DVSS tune_dac
 
 * estimated wiring between blocks
 xwires I_P I_N Q_P Q_N TUNE_I TUNE_Q DRV_P DRV_N AVSS afe_wires

@@ -15,6 +15,8 @@ module ulliq_sar_reset_tb;
   logic       cmp      = 1'bx;
   logic [7:0] pattern  = 8'hb5;
   logic [5:0] code;
+  logic [7:0] tap_select;
+  logic [7:0] group_select;
   logic       done;
   logic       det_en;
 
@@ -35,21 +37,23 @@ module ulliq_sar_reset_tb;
   end
 
   ulliq_sar dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .cmp    (cmp),
-    .code   (code),
-    .done   (done),
-    .det_en (det_en)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .cmp          (cmp),
+    .code         (code),
+    .tap_select   (tap_select),
+    .group_select (group_select),
+    .done         (done),
+    .det_en       (det_en)
   );
 
   // Output sampling
   function automatic int unknown_bits();
     int count;
-    logic [7:0] outputs;
+    logic [23:0] outputs;
 
     count   = 0;
-    outputs = {code, done, det_en};
+    outputs = {code, tap_select, group_select, done, det_en};
     foreach (outputs[i])
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         count++;
@@ -63,8 +67,8 @@ module ulliq_sar_reset_tb;
     samples++;
     unknowns += count;
     if (count > 0)
-      $display("UNKNOWN %0t ps, %s: code %b, done %b, det_en %b",
-               $time, context_name, code, done, det_en);
+      $display("UNKNOWN %0t ps, %s: code %b, tap %b, group %b, done %b, det_en %b",
+               $time, context_name, code, tap_select, group_select, done, det_en);
   endtask
 
   task automatic sample_for(input string context_name, input real span);

@@ -22,6 +22,8 @@ module ulliq_sar_tb;
   logic       cmp_forced   = 1'b0;
   logic       cmp_override = 1'b0;
   logic [5:0] code;
+  logic [7:0] tap_select;
+  logic [7:0] group_select;
   logic       done;
   logic       det_en;
 
@@ -37,12 +39,14 @@ module ulliq_sar_tb;
   assign cmp = cmp_override ? cmp_forced : cmp_model;
 
   ulliq_sar dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .cmp    (cmp),
-    .code   (code),
-    .done   (done),
-    .det_en (det_en)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .cmp          (cmp),
+    .code         (code),
+    .tap_select   (tap_select),
+    .group_select (group_select),
+    .done         (done),
+    .det_en       (det_en)
   );
 
   ulliq_loop_model loop (
@@ -71,11 +75,32 @@ module ulliq_sar_tb;
 
   always @(negedge rst_n) done_settled = 1'b0;
 
-  always @(code or done or det_en) begin
+  always @(code or tap_select or group_select or done or det_en) begin
     if (done_settled && rst_n) begin
       failures++;
       $display("FAIL %0t ps: output moved after DONE (code %0d, done %b, det_en %b)",
                $time, code, done, det_en);
+    end
+  end
+
+  // Selects follow the code
+  // Checked 1 ps after any change, once the power-up reset has been seen, so
+  // that flops updated in the same time step are compared together.
+  bit selects_checked = 1'b0;
+
+  function automatic bit one_hot(input logic [7:0] value);
+    return !$isunknown(value) && value != 8'd0 && (value & (value - 8'd1)) == 8'd0;
+  endfunction
+
+  always @(code or tap_select or group_select) begin
+    if (selects_checked) begin
+      #0.001;
+      check(one_hot(tap_select) && one_hot(group_select),
+            $sformatf("selects not one-hot: tap %b, group %b", tap_select, group_select));
+      check(!$isunknown(code) && tap_select === 8'd1 << code[2:0]
+            && group_select === 8'd1 << code[5:3],
+            $sformatf("selects tap %b, group %b do not match code %0d",
+                      tap_select, group_select, code));
     end
   end
 
@@ -101,6 +126,9 @@ module ulliq_sar_tb;
     check(code === 6'd32, $sformatf("%s: code %0d in reset, not 32", context_name, code));
     check(done === 1'b0, $sformatf("%s: DONE %b in reset", context_name, done));
     check(det_en === 1'b1, $sformatf("%s: det_en %b in reset", context_name, det_en));
+    check(tap_select === 8'b0000_0001 && group_select === 8'b0001_0000,
+          $sformatf("%s: selects tap %b, group %b in reset", context_name, tap_select,
+                    group_select));
   endtask
 
   // Release and wait for DONE
@@ -240,6 +268,7 @@ module ulliq_sar_tb;
     repeat (2) @(negedge clk);
     #1;
     check_reset_state("power-up");
+    selects_checked = 1'b1;
 
     // Crossing at every code and beyond both ends
     foreach (gains[g]) begin

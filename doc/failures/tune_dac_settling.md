@@ -12,4 +12,6 @@ At 90 uA the string looks like up to about 2.8 kohm from its lower taps, and abo
 
 Halving the tap switches brought the worst residue at tt from about 13 mV to 3 to 5 mV, and group switches at an eighth of the first sizing brought it to 3.4 mV. Smaller switches gave no further gain, because their resistance then dominated. The PMOS wells sit on VREF, which keeps the off switches' gate capacitance off the taps.
 
-The row stays unmet in signoff/pending. The fixes left are a larger string current (about 190 uA, which breaks the 100 uA budget from VREF), charge-cancelling dummy switches (about 128 more MOS, past the 300-device budget), or a change of clock phase that gives the tune line more of the period.
+Moving the decoder into the SAR, which registers one-hot tap and group selects for kit inverters to drive, left the worst residue at tt at 3.2 mV (tune_dac_settle, tt, schematic, with the kit inverters in the bench).
+
+The row stays unmet in signoff/pending. The fixes left are a larger string current (about 190 uA, which breaks the 100 uA budget from VREF), charge-cancelling dummy switches (about 128 more MOS, which fit the 300-device budget now that the cell holds 170), or a change of clock phase that gives the tune line more of the period.
