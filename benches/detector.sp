@@ -29,29 +29,29 @@ rlop   lo_p_s lo_p 50
 rlon   lo_n_s lo_n 50
 
 * ------------------------------------------------------------------------------
-* Tap and group selects of code code_a until 40 ns, then of code_b, active low
+* Tap and group selects of code code_a until 30 ns, then of code_b, active low
 * and behind 50 ohm
 * ------------------------------------------------------------------------------
 .param code_a=28 code_b=36
 .func tap_off(code, t) {(code - 8 * floor(code / 8)) == t ? 0 : 1}
 .func group_off(code, g) {floor(code / 8) == g ? 0 : 1}
 
-vt7    t7_s 0 pwl(0 {dvdd * tap_off(code_a, 7)} 40n {dvdd * tap_off(code_a, 7)} 40.1n {dvdd * tap_off(code_b, 7)})
-vt6    t6_s 0 pwl(0 {dvdd * tap_off(code_a, 6)} 40n {dvdd * tap_off(code_a, 6)} 40.1n {dvdd * tap_off(code_b, 6)})
-vt5    t5_s 0 pwl(0 {dvdd * tap_off(code_a, 5)} 40n {dvdd * tap_off(code_a, 5)} 40.1n {dvdd * tap_off(code_b, 5)})
-vt4    t4_s 0 pwl(0 {dvdd * tap_off(code_a, 4)} 40n {dvdd * tap_off(code_a, 4)} 40.1n {dvdd * tap_off(code_b, 4)})
-vt3    t3_s 0 pwl(0 {dvdd * tap_off(code_a, 3)} 40n {dvdd * tap_off(code_a, 3)} 40.1n {dvdd * tap_off(code_b, 3)})
-vt2    t2_s 0 pwl(0 {dvdd * tap_off(code_a, 2)} 40n {dvdd * tap_off(code_a, 2)} 40.1n {dvdd * tap_off(code_b, 2)})
-vt1    t1_s 0 pwl(0 {dvdd * tap_off(code_a, 1)} 40n {dvdd * tap_off(code_a, 1)} 40.1n {dvdd * tap_off(code_b, 1)})
-vt0    t0_s 0 pwl(0 {dvdd * tap_off(code_a, 0)} 40n {dvdd * tap_off(code_a, 0)} 40.1n {dvdd * tap_off(code_b, 0)})
-vg7    g7_s 0 pwl(0 {dvdd * group_off(code_a, 7)} 40n {dvdd * group_off(code_a, 7)} 40.1n {dvdd * group_off(code_b, 7)})
-vg6    g6_s 0 pwl(0 {dvdd * group_off(code_a, 6)} 40n {dvdd * group_off(code_a, 6)} 40.1n {dvdd * group_off(code_b, 6)})
-vg5    g5_s 0 pwl(0 {dvdd * group_off(code_a, 5)} 40n {dvdd * group_off(code_a, 5)} 40.1n {dvdd * group_off(code_b, 5)})
-vg4    g4_s 0 pwl(0 {dvdd * group_off(code_a, 4)} 40n {dvdd * group_off(code_a, 4)} 40.1n {dvdd * group_off(code_b, 4)})
-vg3    g3_s 0 pwl(0 {dvdd * group_off(code_a, 3)} 40n {dvdd * group_off(code_a, 3)} 40.1n {dvdd * group_off(code_b, 3)})
-vg2    g2_s 0 pwl(0 {dvdd * group_off(code_a, 2)} 40n {dvdd * group_off(code_a, 2)} 40.1n {dvdd * group_off(code_b, 2)})
-vg1    g1_s 0 pwl(0 {dvdd * group_off(code_a, 1)} 40n {dvdd * group_off(code_a, 1)} 40.1n {dvdd * group_off(code_b, 1)})
-vg0    g0_s 0 pwl(0 {dvdd * group_off(code_a, 0)} 40n {dvdd * group_off(code_a, 0)} 40.1n {dvdd * group_off(code_b, 0)})
+vt7    t7_s 0 pwl(0 {dvdd * tap_off(code_a, 7)} 30n {dvdd * tap_off(code_a, 7)} 30.1n {dvdd * tap_off(code_b, 7)})
+vt6    t6_s 0 pwl(0 {dvdd * tap_off(code_a, 6)} 30n {dvdd * tap_off(code_a, 6)} 30.1n {dvdd * tap_off(code_b, 6)})
+vt5    t5_s 0 pwl(0 {dvdd * tap_off(code_a, 5)} 30n {dvdd * tap_off(code_a, 5)} 30.1n {dvdd * tap_off(code_b, 5)})
+vt4    t4_s 0 pwl(0 {dvdd * tap_off(code_a, 4)} 30n {dvdd * tap_off(code_a, 4)} 30.1n {dvdd * tap_off(code_b, 4)})
+vt3    t3_s 0 pwl(0 {dvdd * tap_off(code_a, 3)} 30n {dvdd * tap_off(code_a, 3)} 30.1n {dvdd * tap_off(code_b, 3)})
+vt2    t2_s 0 pwl(0 {dvdd * tap_off(code_a, 2)} 30n {dvdd * tap_off(code_a, 2)} 30.1n {dvdd * tap_off(code_b, 2)})
+vt1    t1_s 0 pwl(0 {dvdd * tap_off(code_a, 1)} 30n {dvdd * tap_off(code_a, 1)} 30.1n {dvdd * tap_off(code_b, 1)})
+vt0    t0_s 0 pwl(0 {dvdd * tap_off(code_a, 0)} 30n {dvdd * tap_off(code_a, 0)} 30.1n {dvdd * tap_off(code_b, 0)})
+vg7    g7_s 0 pwl(0 {dvdd * group_off(code_a, 7)} 30n {dvdd * group_off(code_a, 7)} 30.1n {dvdd * group_off(code_b, 7)})
+vg6    g6_s 0 pwl(0 {dvdd * group_off(code_a, 6)} 30n {dvdd * group_off(code_a, 6)} 30.1n {dvdd * group_off(code_b, 6)})
+vg5    g5_s 0 pwl(0 {dvdd * group_off(code_a, 5)} 30n {dvdd * group_off(code_a, 5)} 30.1n {dvdd * group_off(code_b, 5)})
+vg4    g4_s 0 pwl(0 {dvdd * group_off(code_a, 4)} 30n {dvdd * group_off(code_a, 4)} 30.1n {dvdd * group_off(code_b, 4)})
+vg3    g3_s 0 pwl(0 {dvdd * group_off(code_a, 3)} 30n {dvdd * group_off(code_a, 3)} 30.1n {dvdd * group_off(code_b, 3)})
+vg2    g2_s 0 pwl(0 {dvdd * group_off(code_a, 2)} 30n {dvdd * group_off(code_a, 2)} 30.1n {dvdd * group_off(code_b, 2)})
+vg1    g1_s 0 pwl(0 {dvdd * group_off(code_a, 1)} 30n {dvdd * group_off(code_a, 1)} 30.1n {dvdd * group_off(code_b, 1)})
+vg0    g0_s 0 pwl(0 {dvdd * group_off(code_a, 0)} 30n {dvdd * group_off(code_a, 0)} 30.1n {dvdd * group_off(code_b, 0)})
 
 rt7    t7_s seltb7 50
 rt6    t6_s seltb6 50
@@ -98,7 +98,7 @@ cwin   i_n 0 20f
 cwqp   q_p 0 20f
 cwqn   q_n 0 20f
 
-.tran {ceiling} 80n 0 {ceiling}
+.tran {ceiling} 55n 0 {ceiling}
 
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ if {[catch {
             set result [figures::ripple $table [setting SIGNOFF_FLO] $release [setting SIGNOFF_DVDD]]
         }
         detector {
-            set result [figures::detector $table [setting SIGNOFF_FLO] 40e-9]
+            set result [figures::detector $table [setting SIGNOFF_FLO] 30e-9]
         }
         default {
             error "no figures for bench '$bench'"
