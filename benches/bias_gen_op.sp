@@ -22,7 +22,7 @@ ibias  avdd      ibias     50u
 ven    en_src    0         pwl(0 {dvdd} 40n {dvdd} 40.2n 0)
 ren    en_src    det_en    50
 
-xdut ibias vref det_en vbn vbn_det vb_ppf vb50 vb75 avdd 0 bias_gen
+xdut ibias vref det_en vbn vbn_det vb_ppf vg avdd 0 bias_gen
 
 * ------------------------------------------------------------------------------
 * Tail mirrors as load, 1 mA each
@@ -41,8 +41,7 @@ meas tran vbn          find v(vbn)       at=35n
 meas tran vbn_det_on   find v(vbn_det)   at=35n
 meas tran vbn_det_off  find v(vbn_det)   at=78n
 meas tran vb_ppf       find v(vb_ppf)    at=35n
-meas tran vb50         find v(vb50)      at=35n
-meas tran vb75         find v(vb75)      at=35n
+meas tran vg           find v(vg)        at=35n
 meas tran vref_pin     find v(vref)      at=35n
 meas tran iref         find i(vref)      at=35n
 meas tran itail        find i(vtail)     at=35n
@@ -54,8 +53,7 @@ echo "bias_vbn_v = $&vbn"
 echo "bias_vbn_det_on_v = $&vbn_det_on"
 echo "bias_vbn_det_off_v = $&vbn_det_off"
 echo "bias_vb_ppf_v = $&vb_ppf"
-echo "bias_vb50_v = $&vb50"
-echo "bias_vb75_v = $&vb75"
+echo "bias_vg_v = $&vg"
 let vref_ua = -1e6 * iref
 let tail_ma = -1e3 * itail
 let det_on_ma = -1e3 * idet_on

@@ -6,6 +6,7 @@ inbuf_harmonics: lo_inbuf third harmonic into the filter
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../build/xschem/bias_gen.spice
 .include ../build/xschem/lo_inbuf.spice
 .include ../build/xschem/ppf.spice
 
@@ -17,13 +18,11 @@ inbuf_harmonics: lo_inbuf third harmonic into the filter
 * supplies and bias
 vsup   avdd_s 0      {vdd}
 rsup   avdd_s avdd   0.1
-ibias  0      vbn    50u
-xdiode vbn    vbn    0      0 sg13_lv_nmos w=2u l=1u ng=1
-vb75   vb75_s 0      0.75
-rb75   vb75_s vb75   20k
-vppf   vppf_s 0      0.25
-rppf   vppf_s vb_ppf 50
-xcppf  vb_ppf 0      cap_cmim w=50e-6 l=50e-6
+vref   vref_s  0      1.0
+rref   vref_s  vref   50
+iibias 0       ibias  50u
+vdet   det_en  0      0
+xbias  ibias vref det_en vbn vbn_det vb_ppf vg avdd 0 bias_gen
 vtune  tune   0      0.75
 
 * LO, 2 x 50 ohm
@@ -32,7 +31,7 @@ vlon   lon_s  0      dc 0.6 sin(0.6 {-alo/4} {flo})
 rlop   lop_s  lo_p   50
 rlon   lon_s  lo_n   50
 
-xdut   lo_p lo_n vbn vb75 drv_p drv_n avdd 0 lo_inbuf
+xdut   lo_p lo_n vbn vg drv_p drv_n avdd 0 lo_inbuf
 xppf   drv_p drv_n vb_ppf tune tune oi_p oi_n oq_p oq_n 0 ppf
 
 * limiter inputs

@@ -6,6 +6,7 @@ lim_buf_imbalance: two limiters, inputs 6.5 dB apart
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../build/xschem/bias_gen.spice
 .include ../build/xschem/lim_buf.spice
 
 .param flo=5e9 aweak=0.140 astrong={aweak*pow(10, 6.5/20)}
@@ -16,10 +17,11 @@ vsupw  avddw_s 0      {vdd}
 rsupw  avddw_s avddw  0.1
 vsups  avdds_s 0      {vdd}
 rsups  avdds_s avdds  0.1
-ibias  0       vbn    50u
-xdiode vbn     vbn    0      0 sg13_lv_nmos w=2u l=1u ng=1
-vb75   vb75_s  0      0.75
-rb75   vb75_s  vb75   20k
+vref   vref_s  0      1.0
+rref   vref_s  vref   50
+iibias 0       ibias  50u
+vdet   det_en  0      0
+xbias  ibias vref det_en vbn vbn_det vb_ppf vg avdds 0 bias_gen
 vsw    vsw_s   0      0.6
 rsw    vsw_s   vsw    0.1
 
@@ -34,8 +36,8 @@ rwn    wn_s    wn     250
 rsp    sp_s    sp     250
 rsn    sn_s    sn     250
 
-xweak   wp wn vbn vb75 wop won avddw 0 lim_buf
-xstrong sp sn vbn vb75 sop son avdds 0 lim_buf
+xweak   wp wn vbn vg wop won avddw 0 lim_buf
+xstrong sp sn vbn vg sop son avdds 0 lim_buf
 
 * switch gates, wiring and detector per phase
 .subckt phase_load g vsw

@@ -6,6 +6,7 @@ lim_buf_swing: limiter output swing behind lo_inbuf and ppf
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../build/xschem/bias_gen.spice
 .include ../build/xschem/lo_inbuf.spice
 .include ../build/xschem/ppf.spice
 .include ../build/xschem/lim_buf.spice
@@ -16,13 +17,11 @@ lim_buf_swing: limiter output swing behind lo_inbuf and ppf
 * supplies and bias
 vsup   avdd_s  0      {vdd}
 rsup   avdd_s  avdd   0.1
-ibias  0       vbn    50u
-xdiode vbn     vbn    0      0 sg13_lv_nmos w=2u l=1u ng=1
-vb75   vb75_s  0      0.75
-rb75   vb75_s  vb75   20k
-vppf   vppf_s  0      0.25
-rppf   vppf_s  vb_ppf 50
-xcppf  vb_ppf  0      cap_cmim w=50e-6 l=50e-6
+vref   vref_s  0      1.0
+rref   vref_s  vref   50
+iibias 0       ibias  50u
+vdet   det_en  0      0
+xbias  ibias vref det_en vbn vbn_det vb_ppf vg avdd 0 bias_gen
 vtune  tune    0      0.75
 vsw    vsw_s   0      0.6
 rsw    vsw_s   vsw    0.1
@@ -34,10 +33,10 @@ rlop   lop_s   lo_p   50
 rlon   lon_s   lo_n   50
 
 * signal path
-xinbuf lo_p lo_n vbn vb75 drv_p drv_n avdd 0 lo_inbuf
+xinbuf lo_p lo_n vbn vg drv_p drv_n avdd 0 lo_inbuf
 xppf   drv_p drv_n vb_ppf tune tune oi_p oi_n oq_p oq_n 0 ppf
-xlimi  oi_p oi_n vbn vb75 i_p i_n avdd 0 lim_buf
-xlimq  oq_p oq_n vbn vb75 q_p q_n avdd 0 lim_buf
+xlimi  oi_p oi_n vbn vg i_p i_n avdd 0 lim_buf
+xlimq  oq_p oq_n vbn vg q_p q_n avdd 0 lim_buf
 
 * switch gates, wiring and detector per phase
 .subckt phase_load g vsw

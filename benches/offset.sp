@@ -50,9 +50,9 @@ rclk   clk_s clk 50
 * ------------------------------------------------------------------------------
 * Limiters, detector, low-pass and comparator
 * ------------------------------------------------------------------------------
-xbias  ibias vref det_en vbn vbn_det vb_ppf vb50 vb75 avdd 0 bias_gen
-xlimi  oi_p oi_n vbn vb75 i_p i_n avdd 0 lim_buf
-xlimq  oq_p oq_n vbn vb75 q_p q_n avdd 0 lim_buf
+xbias  ibias vref det_en vbn vbn_det vb_ppf vg avdd 0 bias_gen
+xlimi  oi_p oi_n vbn vg i_p i_n avdd 0 lim_buf
+xlimq  oq_p oq_n vbn vg q_p q_n avdd 0 lim_buf
 xgila  i_p i_n q_p q_n gil_p gil_n vbn_det vref avdd 0 gilbert
 xgilb  q_p q_n i_p i_n gil_p gil_n vbn_det vref avdd 0 gilbert
 xlpf   gil_p gil_n det_p det_n 0 lpf

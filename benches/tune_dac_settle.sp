@@ -12,8 +12,6 @@ tune_dac_settle: tune line settling after a code step
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
-vavdd  avdd_src  0         {vdd}
-ravdd  avdd_src  avdd      0.1
 vdvdd  dvdd_src  0         {dvdd}
 rdvdd  dvdd_src  dvdd      0.1
 vref   vref_src  0         1.0
@@ -35,7 +33,7 @@ rb2  b2_src  b2  50
 rb1  b1_src  b1  50
 rb0  b0_src  b0  50
 
-xdut b5 b4 b3 b2 b1 b0 vref tune_i tune_q avdd 0 dvdd 0 tune_dac
+xdut b5 b4 b3 b2 b1 b0 vref tune_i tune_q 0 dvdd 0 tune_dac
 
 * ------------------------------------------------------------------------------
 * Filter shunt gates and wiring on each line

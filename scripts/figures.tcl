@@ -166,3 +166,72 @@ proc figures::bracket {code level_below level_above} {
     }
     return [expr {($level_below < 0.0) != ($level_above < 0.0) ? 1 : 0}]
 }
+
+# ------------------------------------------------------------------------------
+# Supply ripple of single blocks
+# ------------------------------------------------------------------------------
+
+# Columns time, i_p, i_n, q_p, q_n. Peak phase modulation of each pair and the
+# amplitude of its fundamental, from start to the end of the waveform, which
+# must hold two ripple periods.
+proc figures::block_ripple {table frequency start} {
+    set times [waveform::column $table time]
+    set stop [lindex $times end]
+    if {$stop - $start < 20e-9 * (1.0 - 1e-9)} {
+        error "less than two ripple periods from $start"
+    }
+    set result [dict create]
+    foreach name {i q} {
+        set signal [figures::differential $table ${name}_p ${name}_n]
+        dict set result pm_${name}_deg [waveform::phase_modulation $times $signal $frequency $start $stop]
+        lassign [figures::window $times $frequency $start 10] first last
+        lassign [waveform::fundamental $times $signal $frequency $first $last] amplitude
+        dict set result ${name}_vpp [expr {2.0 * $amplitude}]
+    }
+    dict set result pm_deg [expr {max([dict get $result pm_i_deg], [dict get $result pm_q_deg])}]
+    return $result
+}
+
+# Peak-to-peak common mode of two nodes from start to the end, each point a
+# mean over one LO period, so that the even harmonics of the signal drop out
+proc figures::common_mode_ripple {table positive negative frequency start} {
+    set times [waveform::column $table time]
+    set common [lmap p [waveform::column $table $positive] n [waveform::column $table $negative] {
+        expr {0.5 * ($p + $n)}
+    }]
+    set period [expr {1.0 / $frequency}]
+    set stop [lindex $times end]
+    if {$start - $period < [lindex $times 0] || $stop - $start < 2.0 * $period} {
+        error "window $start to $stop too short for a mean over one LO period"
+    }
+
+    # running integral on the simulator's time points
+    set integral [list 0.0]
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $common 0 end-1] v1 [lrange $common 1 end] {
+        lappend integral [expr {[lindex $integral end] + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+
+    # one pointer for each end of the averaging period, both moving forward
+    set means {}
+    set last [expr {[llength $times] - 1}]
+    set pointers {0 0}
+    for {set t $start} {$t <= $stop} {set t [expr {$t + $period / 8.0}]} {
+        set values {}
+        set moved {}
+        foreach when [list [expr {$t - $period}] $t] index $pointers {
+            while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $when} {
+                incr index
+            }
+            lappend moved $index
+            set t0 [lindex $times $index]
+            set t1 [lindex $times [expr {$index + 1}]]
+            set f0 [lindex $integral $index]
+            set f1 [lindex $integral [expr {$index + 1}]]
+            lappend values [expr {$t1 > $t0 ? $f0 + ($f1 - $f0) * ($when - $t0) / ($t1 - $t0) : $f0}]
+        }
+        set pointers $moved
+        lappend means [expr {([lindex $values 1] - [lindex $values 0]) / $period}]
+    }
+    return [expr {[tcl::mathfunc::max {*}$means] - [tcl::mathfunc::min {*}$means]}]
+}

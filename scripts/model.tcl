@@ -288,7 +288,7 @@ proc model::limiter_levels {filter frequency count} {
 # transconductor ports both sit on the limiter output
 proc model::limiter_deck {levels frequency} {
     set body "$model::supplies\n$model::phase_load\n"
-    append body "xbias  ibias vref det_en vbn vbn_det vb_ppf vb50 vb75 avdd 0 bias_gen\n"
+    append body "xbias  ibias vref det_en vbn vbn_det vb_ppf vg avdd 0 bias_gen\n"
     set index 0
     foreach level $levels {
         append body "
@@ -296,7 +296,7 @@ vip$index   ip${index}_s 0 dc 0.25 sin(0.25 [expr {$level / 2.0}] {flo})
 vin$index   in${index}_s 0 dc 0.25 sin(0.25 [expr {-$level / 2.0}] {flo})
 rip$index   ip${index}_s ip$index 50
 rin$index   in${index}_s in$index 50
-xlim$index  ip$index in$index vbn vb75 op$index on$index avdd 0 lim_buf
+xlim$index  ip$index in$index vbn vg op$index on$index avdd 0 lim_buf
 xlop$index  op$index sw model_phase_load
 xlon$index  on$index sw model_phase_load
 xgil$index  op$index on$index op$index on$index gp$index gn$index vbn_det vref avdd 0 gilbert
@@ -391,7 +391,7 @@ proc model::detector_deck {amplitude_i amplitude_q skew spread frequency} {
 .include \$ROOT/spice/core_wires.spice
 $model::supplies
 $model::phase_load
-xbias  ibias vref det_en vbn vbn_det vb_ppf vb50 vb75 avdd 0 bias_gen
+xbias  ibias vref det_en vbn vbn_det vb_ppf vg avdd 0 bias_gen
 vclk   clk_s 0 pulse(0 {dvdd} 12n 200p 200p 9.8n 1u)
 rclk   clk_s clk 50
 "
@@ -407,8 +407,8 @@ rip$copy   ip${copy}_s ip$copy 50
 rin$copy   in${copy}_s in$copy 50
 rqp$copy   qp${copy}_s qp$copy 50
 rqn$copy   qn${copy}_s qn$copy 50
-xlimi$copy ip$copy in$copy vbn vb75 i_p$copy i_n$copy avdd 0 lim_buf
-xlimq$copy qp$copy qn$copy vbn vb75 q_p$copy q_n$copy avdd 0 lim_buf
+xlimi$copy ip$copy in$copy vbn vg i_p$copy i_n$copy avdd 0 lim_buf
+xlimq$copy qp$copy qn$copy vbn vg q_p$copy q_n$copy avdd 0 lim_buf
 xlip$copy  i_p$copy sw model_phase_load
 xlin$copy  i_n$copy sw model_phase_load
 xlqp$copy  q_p$copy sw model_phase_load

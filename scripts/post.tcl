@@ -18,6 +18,10 @@ if {[info exists ::env(SIGNOFF_CLKSHIFT)]} {
     set release [expr {$release + $::env(SIGNOFF_CLKSHIFT)}]
 }
 
+# The block ripple decks run 70 ns and are judged over the last 30, after the
+# AC couplings of the limiters have settled from the start of the LO
+set settled 40e-9
+
 if {[catch {
     set bench [lindex $argv 0]
     set table [waveform::read_table [file join [setting SIGNOFF_DIR] $bench.txt]]
@@ -33,6 +37,17 @@ if {[catch {
         }
         detector {
             set result [figures::detector $table [setting SIGNOFF_FLO] 40e-9]
+        }
+        lim_buf_ripple - frontend_ripple {
+            set prefix [expr {$bench eq "lim_buf_ripple" ? "lim" : "frontend"}]
+            set result [dict create]
+            dict for {name value} [figures::block_ripple $table [setting SIGNOFF_FLO] $settled] {
+                dict set result ${prefix}_$name $value
+            }
+            if {$bench eq "frontend_ripple"} {
+                dict set result drive_cm_ripple_mv [expr {1e3 * \
+                    [figures::common_mode_ripple $table drv_p drv_n [setting SIGNOFF_FLO] $settled]}]
+            }
         }
         default {
             error "no figures for bench '$bench'"

@@ -14,7 +14,7 @@ xppf   DRV_P DRV_N VB_PPF TUNE_I TUNE_Q OI_P OI_N OQ_P OQ_N AVSS ppf
 xgila  I_P I_N Q_P Q_N GIL_P GIL_N VBN_DET VREF AVDD AVSS gilbert
 xgilb  Q_P Q_N I_P I_N GIL_P GIL_N VBN_DET VREF AVDD AVSS gilbert
 
-* second-order low-pass to the comparator
+* third-order low-pass to the comparator
 xlpf   GIL_P GIL_N DET_P DET_N AVSS lpf
 
 * estimated wiring until the core is drawn

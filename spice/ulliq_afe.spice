@@ -10,21 +10,21 @@
 + VREF IBIAS AVDD AVSS DVDD DVSS
 
 * bias and references
-xbias  IBIAS VREF DET_EN VBN VBN_DET VB_PPF VB50 VB75 AVDD AVSS bias_gen
+xbias  IBIAS VREF DET_EN VBN VBN_DET VB_PPF VG AVDD AVSS bias_gen
 
 * signal path
-xinbuf LO_P LO_N VBN VB75 DRV_P DRV_N AVDD AVSS lo_inbuf
+xinbuf LO_P LO_N VBN VG DRV_P DRV_N AVDD AVSS lo_inbuf
 xcore  DRV_P DRV_N VB_PPF TUNE_I TUNE_Q OI_P OI_N OQ_P OQ_N
 +      I_P I_N Q_P Q_N DET_P DET_N VBN_DET VREF AVDD AVSS core
-xlimi  OI_P OI_N VBN VB75 I_P I_N AVDD AVSS lim_buf
-xlimq  OQ_P OQ_N VBN VB75 Q_P Q_N AVDD AVSS lim_buf
+xlimi  OI_P OI_N VBN VG I_P I_N AVDD AVSS lim_buf
+xlimq  OQ_P OQ_N VBN VG Q_P Q_N AVDD AVSS lim_buf
 
 * trim loop
 * DET_P is high when Q leads by more than 90 degrees, which needs a larger
 * code, while the SAR clears its trial bit on a high CMP. So the comparator
 * takes DET_N on its positive input.
 xcmp   DET_N DET_P CLK DET_EN CMP AVDD AVSS DVDD DVSS comparator
-xdac   CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VREF TUNE_I TUNE_Q AVDD AVSS DVDD DVSS tune_dac
+xdac   CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VREF TUNE_I TUNE_Q AVSS DVDD DVSS tune_dac
 
 * estimated wiring between blocks
 xwires I_P I_N Q_P Q_N TUNE_I TUNE_Q DRV_P DRV_N AVSS afe_wires

@@ -29,12 +29,9 @@ T {VBN_DET} 95 14 0 1 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=VB_PPF dir=out}
 L 7 100 40 120 40 {}
 T {VB_PPF} 95 34 0 1 0.2 0.2 {}
-B 5 117.5 57.5 122.5 62.5 {name=VB50 dir=out}
+B 5 117.5 57.5 122.5 62.5 {name=VG dir=out}
 L 7 100 60 120 60 {}
-T {VB50} 95 54 0 1 0.2 0.2 {}
-B 5 117.5 77.5 122.5 82.5 {name=VB75 dir=out}
-L 7 100 80 120 80 {}
-T {VB75} 95 74 0 1 0.2 0.2 {}
+T {VG} 95 54 0 1 0.2 0.2 {}
 B 5 -62.5 137.5 -57.5 142.5 {name=AVDD dir=inout}
 L 7 -60 120 -60 140 {}
 T {AVDD} -56 104 0 0 0.2 0.2 {}

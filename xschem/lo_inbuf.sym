@@ -20,9 +20,9 @@ T {LO_N} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=VBN dir=in}
 L 7 -100 40 -80 40 {}
 T {VBN} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=VB75 dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=VG dir=in}
 L 7 -100 60 -80 60 {}
-T {VB75} -75 54 0 0 0.2 0.2 {}
+T {VG} -75 54 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=OUT_P dir=out}
 L 7 80 0 100 0 {}
 T {OUT_P} 75 -6 0 1 0.2 0.2 {}

@@ -38,9 +38,6 @@ T {TUNE_I} 95 -6 0 1 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=TUNE_Q dir=out}
 L 7 100 20 120 20 {}
 T {TUNE_Q} 95 14 0 1 0.2 0.2 {}
-B 5 -62.5 177.5 -57.5 182.5 {name=AVDD dir=inout}
-L 7 -60 160 -60 180 {}
-T {AVDD} -56 144 0 0 0.2 0.2 {}
 B 5 -22.5 177.5 -17.5 182.5 {name=AVSS dir=inout}
 L 7 -20 160 -20 180 {}
 T {AVSS} -16 144 0 0 0.2 0.2 {}

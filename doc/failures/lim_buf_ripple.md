@@ -1,0 +1,19 @@
+# Failure: supply ripple moved the limiter phase
+
+## 1. What was seen
+
+With 30 mVpp of 100 MHz square ripple on AVDD, the two limiters of the first build alone gave 0.56 degree of peak phase modulation at tt and 1.46 degrees at slow, at 5 GHz with quiet quadrature inputs (lim_buf_ripple deck, schematic). The whole circuit gave 0.67 and 1.60 degrees (ripple deck, schematic), against the specification's 1.0 degree.
+
+## 2. Cause
+
+Every stage gate sat at 0.87 AVDD, so at ss, -40 C and 1.08 V the tails had 0.17 to 0.19 V and ran in triode. A tail in triode passes the ripple on its drain straight into the stage current, and the limiters turn current into phase at about 1 degree per dB.
+
+Test runs of the limiter with ideal parts showed three further paths, all of which remain with a quiet gate bias:
+
+- The loads put the ripple on every stage output as common mode, and the coupling capacitor carries each edge onto the next gate. The source follows, and the charge of the source node comes out of the pair current. With ideal current sources as tails the modulation fell to 0.02 to 0.07 degree at tt, and a capacitor of 2 fF per um of tail width on each source brought it back to 0.33 to 0.45 degree.
+- The tail drains couple the same edges into VBN through their overlap capacitance. Holding VBN with an ideal source took 0.75 degree at tt down to 0.44.
+- At slow about half the modulation is static: the stage delay depends on the drain voltage, which follows AVDD. Longer tails (L = 2 and 4 um at the same current) made the modulation worse, because they add drain capacitance.
+
+## 3. Fix
+
+The gates of lim_buf and lo_inbuf now share VG from bias_gen, 0.4 AVDD plus 0.6 VREF, filtered with 68 ns (10 kohm and 6.8 pF), so no gate bias follows the ripple. VG is 1.031 V at slow, against 0.94 V before, and the pairs are 1.25 times wider, so the tails sit near 0.29 V at rest. VBN carries 9.6 pF of cap_cmim. The limiters alone now give 0.33 degree at tt and 0.55 degree at slow (lim_buf_ripple deck, schematic), against a budget of 0.3 degree each. The headroom left at slow is the subject of the limiter headroom note.
