@@ -113,7 +113,7 @@ T {two 2.4 pF: AC ground for the undriven filter inputs} 870 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 -400 0 0 {name=CPPF2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 -430 0 0 {name=l59 lab=VB_PPF}
 C {lab_pin.sym} 1080 -370 0 0 {name=l60 lab=AVSS}
-T {gate bias of lo_inbuf and lim_buf: VG = 0.4 AVDD + 0.6 VREF} 200 -260 0 0 0.3 0.3 {}
+T {gate bias of lo_inbuf and lim_buf: 0.4 AVDD + 0.6 VREF, less a pull-down at ff} 200 -260 0 0 0.3 0.3 {}
 T {Three units to AVDD and two to VREF. A pure ratio of AVDD high enough for the tails at ss, -40 C and 1.08 V puts the pairs in triode at ff and 1.32 V.} 200 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 240 -140 0 0 {name=RG0 w=0.5e-6 l=16e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 -170 0 0 {name=l61 lab=AVDD}
@@ -131,10 +131,16 @@ C {lab_pin.sym} 600 -110 0 0 {name=l68 lab=VG1}
 C {sg13g2_pr/rppd.sym} 720 -140 0 0 {name=RG4 w=0.5e-6 l=16e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -170 0 0 {name=l69 lab=VG1}
 C {lab_pin.sym} 720 -110 0 0 {name=l70 lab=VREF}
-C {sg13g2_pr/cap_cmim.sym} 960 -140 0 0 {name=CVG1 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 -170 0 0 {name=l71 lab=VG}
-C {lab_pin.sym} 960 -110 0 0 {name=l72 lab=AVSS}
-T {two 3.4 pF: 68 ns with 10 kohm keeps the ripple off VG} 990 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -140 0 0 {name=CVG2 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -170 0 0 {name=l73 lab=VG}
-C {lab_pin.sym} 1200 -110 0 0 {name=l74 lab=AVSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -140 0 0 {name=MVGT l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -170 0 1 {name=l71 lab=VG}
+C {lab_pin.sym} 820 -140 0 0 {name=l72 lab=VD2}
+C {lab_pin.sym} 860 -110 0 1 {name=l73 lab=AVSS}
+C {lab_pin.sym} 860 -140 0 1 {name=l74 lab=AVSS}
+T {pulls VG down where the pairs need less gate-source voltage (ff, hot)} 890 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 -140 0 0 {name=CVG1 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 -170 0 0 {name=l75 lab=VG}
+C {lab_pin.sym} 1080 -110 0 0 {name=l76 lab=AVSS}
+T {two 3.4 pF: 68 ns with 10 kohm keeps the ripple off VG} 1110 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1320 -140 0 0 {name=CVG2 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 -170 0 0 {name=l77 lab=VG}
+C {lab_pin.sym} 1320 -110 0 0 {name=l78 lab=AVSS}

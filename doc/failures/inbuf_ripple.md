@@ -10,7 +10,7 @@ The bias path is not the cause: with bias_gen on a quiet supply the modulation s
 
 ## 3. Fix
 
-The load is about 165 ohm (0.33 V drop) and the degeneration about 150 ohm, so the pair keeps its distance from triode and the drive keeps most of its gain. The pair is 120 um wide, so that its tails keep 0.255 V at slow with 0.6 Vpp of LO (cml_tails deck). The front end now gives 0.23 degree on I and 0.16 on Q at tt, and 0.21 and 0.19 at slow (frontend_ripple deck, schematic), against a budget of 0.2 degree. The third harmonic of the drive is 0.95 % at tt, 1.43 % at slow and 0.74 % at fast (inbuf_harmonics deck).
+The load is about 165 ohm (0.33 V drop) and the degeneration about 150 ohm, so the pair keeps its distance from triode and the drive keeps most of its gain. The pair is 120 um wide, so that its tails keep 0.251 V at slow with 0.6 Vpp of LO (cml_tails deck). With VG at 1.034 V at tt the front end now gives 0.25 degree on I and 0.14 on Q at tt, and 0.21 and 0.18 at slow (frontend_ripple deck, schematic), against a budget of 0.2 degree. The third harmonic of the drive is 0.75 % at tt, 1.37 % at slow and 0.53 % at fast (inbuf_harmonics deck).
 
 ## 4. The I-path shunts
 

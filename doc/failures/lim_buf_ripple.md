@@ -16,4 +16,4 @@ Test runs of the limiter with ideal parts showed three further paths, all of whi
 
 ## 3. Fix
 
-The gates of lim_buf and lo_inbuf now share VG from bias_gen, 0.4 AVDD plus 0.6 VREF, filtered with 68 ns (10 kohm and 6.8 pF), so no gate bias follows the ripple. VG is 1.031 V at slow, against 0.94 V before, and the pairs are 1.25 times wider, so the tails sit near 0.29 V at rest. VBN carries 9.6 pF of cap_cmim. The limiters alone now give 0.33 degree at tt and 0.55 degree at slow (lim_buf_ripple deck, schematic), against a budget of 0.3 degree each. The headroom left at slow is the subject of the limiter headroom note.
+The gates of lim_buf and lo_inbuf now share VG from bias_gen, 0.4 AVDD plus 0.6 VREF, filtered with 68 ns (10 kohm and 6.8 pF), so no gate bias follows the ripple. A small NMOS with its gate at VREF/2 pulls VG down where the devices are fast and hot, so VG is 1.026 V at slow, 1.034 V at tt and 1.002 V at fast, against 0.94, 1.04 and 1.15 V before. The pairs are 1.25 times wider, so the limiter tails sit near 0.29 V at rest at slow. VBN carries 9.6 pF of cap_cmim. The limiters alone now give 0.40 degree at tt and 0.58 degree at slow (lim_buf_ripple deck, schematic), against a budget of 0.3 degree each. The headroom left at slow is the subject of the limiter headroom note.
