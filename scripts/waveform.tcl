@@ -236,7 +236,7 @@ proc waveform::phase_modulation {times values frequency start stop} {
     if {$count < 4} {
         error "only $count LO periods in $start to $stop"
     }
-    set stop [expr {$start + $count / double($frequency)}]
+    set stop [expr {min($stop, $start + $count / double($frequency))}]
     set bins [waveform::projections $times $values $frequency $start $stop $count]
     set amplitudes {}
     foreach {amplitude phase} $bins {
