@@ -4,11 +4,12 @@ offset: detector and comparator offset referred to output phase
 * ------------------------------------------------------------------------------
 * Bench quadrature sines stand in for the filter outputs and drive the two
 * limiters, which carry the mixer load and the detector, with Q leading I by
-* 90 + phase degrees. A bisection over phase finds the comparator's trip
-* point, and the offset is the output phase there, so limiter mismatch does
-* not count as detector offset. Each trial restarts from the operating point, so no decision leaks
-* into the next. The comparator takes det_n on its positive input as in the
-* front end, so a high decision means the phase lies below the trip point.
+* 90 + phase degrees. A search over phase finds the comparator's trip point,
+* and the post script refers it to the phase of the output fundamentals, so
+* limiter mismatch that only shifts the outputs does not count as offset.
+* Each trial restarts from the operating point, so no decision leaks into the
+* next. The comparator takes det_n on its positive input as in the front end,
+* so a high decision means the phase lies below the trip point.
 
 .param flo=3.5e9 alo=0.3 dvdd=1.2 vdd=1.2
 .param phase=0
@@ -86,41 +87,117 @@ cwqn   q_n 0 20f
 
 .control
 set num_threads=1
-save v(cmp) v(dvdd) v(i_p) v(i_n) v(q_p) v(q_n)
+save v(cmp) v(dvdd) v(xcmp.q) v(xcmp.qb) v(i_p) v(i_n) v(q_p) v(q_n) v(det_p) v(det_n)
 
-* Search state lives in the const plot, because every tran opens a new plot
-let low = -3
-let high = 3
-let middle = 0
-let trial = 0
-while const.trial < 6
-  let const.middle = (const.low + const.high) / 2
-  alterparam phase = $&const.middle
+* Search state lives in the const plot, because every tran opens a new plot.
+* The trial phase steps out from 0 by 1, 2, 4, 8 and 16 degrees until the
+* decision flips, then bisects down to 1/16 degree. The comparator input over
+* the 2 ns before the strobe is kept at each end of the bracket, and the first
+* two trials give the detector gain, so that the offset can be split.
+let angle = 0
+let level_below = 0
+let level_above = 0
+let level_first = 0
+let gain = 0
+let below = 0
+let above = 0
+let has_below = 0
+let has_above = 0
+let limit = 16
+let resolution = 0.0625
+let undecided = 0
+let trials = 0
+let searching = 1
+while const.searching
+  alterparam phase = $&const.angle
   reset
-  tran 4p 12n
-  let decision = v(cmp)[length(v(cmp)) - 1]
-  if decision > 0.5 * v(dvdd)[0]
-    let const.low = const.middle
-  else
-    let const.high = const.middle
+  tran 4p 13n 0 4p
+  let last = length(time) - 1
+  let supply = v(dvdd)[0]
+  let split = abs(v(xcmp.q)[last] - v(xcmp.qb)[last])
+  let level = v(cmp)[last]
+  meas tran input_n avg v(det_n) from=8n to=10n
+  meas tran input_p avg v(det_p) from=8n to=10n
+  let input = input_n - input_p
+  let decided = 1
+  if split lt 0.5 * supply
+    let decided = 0
   end
-  let const.trial = const.trial + 1
+  if level gt 0.2 * supply
+    if level lt 0.8 * supply
+      let decided = 0
+    end
+  end
+  let const.trials = const.trials + 1
+  if const.trials eq 1
+    let const.level_first = input
+  end
+  if const.trials eq 2
+    let const.gain = (input - const.level_first) / const.angle
+  end
+
+  if decided
+    if level gt 0.5 * supply
+      let const.below = const.angle
+      let const.has_below = 1
+      let const.level_below = input
+    else
+      let const.above = const.angle
+      let const.has_above = 1
+      let const.level_above = input
+    end
+
+    if const.has_below * const.has_above
+      if const.above - const.below le const.resolution
+        let const.searching = 0
+      else
+        let const.angle = (const.below + const.above) / 2
+      end
+    else
+      if abs(const.angle) ge const.limit
+        let const.searching = 0
+      else
+        if const.angle eq 0
+          let const.angle = const.has_below - const.has_above
+        else
+          let const.angle = 2 * const.angle
+        end
+      end
+    end
+  else
+    * Still undecided 2.8 ns after the strobe. Inside a bracket this is the
+    * metastable point, so the trip lies at this trial; outside it the
+    * comparator has failed.
+    if const.has_below * const.has_above
+      let const.below = const.angle
+      let const.above = const.angle
+      let const.level_below = input
+      let const.level_above = input
+    else
+      let const.undecided = const.undecided + 1
+    end
+    let const.searching = 0
+  end
 end
 
-* output phase at the trip point, from the zero crossings of the outputs
-let const.middle = (const.low + const.high) / 2
-alterparam phase = $&const.middle
-reset
-tran 4p 12n
-let out_i = v(i_p) - v(i_n)
-let out_q = v(q_p) - v(q_n)
-meas tran rise_i when out_i=0 rise=1 td=10n
-meas tran next_i when out_i=0 rise=2 td=10n
-meas tran rise_q when out_q=0 rise=1 td=$&rise_i
-let offset = (next_i - rise_q) / (next_i - rise_i) * 360 - 90
-echo "search: trip at source phase $&const.middle"
-if abs(const.middle) < 2.95
-  echo "offset_deg = $&offset"
-end
+* Last trial's outputs with the search result as constant columns. The column
+* names differ from those of the const plot, because wrdata takes a const
+* vector of the same name in place of the new one.
+let i_p = v(i_p)
+let i_n = v(i_n)
+let q_p = v(q_p)
+let q_n = v(q_n)
+let angle_deg = 0 * time + const.angle
+let below_deg = 0 * time + const.below
+let above_deg = 0 * time + const.above
+let bracketed = 0 * time + const.has_below * const.has_above
+let undecided_trials = 0 * time + const.undecided
+let trial_count = 0 * time + const.trials
+let gain_v_per_deg = 0 * time + const.gain
+let input_v = 0 * time + (const.level_below + const.level_above) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt i_p i_n q_p q_n angle_deg below_deg above_deg bracketed
++ undecided_trials trial_count gain_v_per_deg input_v
 .endc
 .end

@@ -152,6 +152,63 @@ proc figures::detector {table frequency step_time} {
 }
 
 # ------------------------------------------------------------------------------
+# Detector offset
+# ------------------------------------------------------------------------------
+
+# Columns time, i_p, i_n, q_p, q_n of the last search trial, and the search
+# result as constant columns: angle_deg (source phase of that trial),
+# below_deg and above_deg (final bracket), bracketed, undecided_trials,
+# trial_count, gain_v_per_deg (comparator input per degree of source phase) and
+# input_v (comparator input at the trip). The
+# trip point is the middle of the bracket, moved by the source-to-output shift
+# of the last trial over whole LO periods that end at stop. The comparator's
+# share is its input at the trip over the gain, and the rest is the
+# detector's.
+proc figures::offset {table frequency start stop} {
+    foreach {name column} {angle angle_deg below below_deg above above_deg
+            bracketed bracketed undecided undecided_trials trials trial_count
+            gain gain_v_per_deg input input_v} {
+        set $name [lindex [waveform::column $table $column] end]
+    }
+    if {$undecided > 0} {
+        error "comparator undecided in $undecided of $trials trials"
+    }
+    if {$bracketed != 1} {
+        error "no trip point within the search range, last trial at $angle degrees"
+    }
+    set width [expr {$above - $below}]
+    if {$width < 0.0 || $width > 0.25} {
+        error "search ended on a bracket from $below to $above degrees"
+    }
+    if {$gain == 0.0} {
+        error "no detector gain"
+    }
+
+    set times [waveform::column $table time]
+    set periods [expr {int(floor(($stop - $start) * $frequency * (1.0 + 1e-9)))}]
+    if {$periods < 10} {
+        error "only $periods LO periods from $start to $stop"
+    }
+    set first [expr {$stop - $periods / double($frequency)}]
+    lassign [waveform::fundamental $times [figures::differential $table i_p i_n] $frequency $first $stop] amplitude_i phase_i
+    lassign [waveform::fundamental $times [figures::differential $table q_p q_n] $frequency $first $stop] amplitude_q phase_q
+    set shift [expr {[waveform::phase_offset $phase_i $phase_q] - $angle}]
+    set trip [expr {0.5 * ($below + $above)}]
+    set offset [expr {$trip + $shift}]
+    set comparator [expr {$input / $gain}]
+
+    return [dict create \
+        offset_deg      $offset \
+        detector_deg    [expr {$offset - $comparator}] \
+        comparator_deg  $comparator \
+        comparator_mv   [expr {1e3 * $input}] \
+        gain_mv_per_deg [expr {1e3 * abs($gain)}] \
+        trip_source_deg $trip \
+        shift_deg       $shift \
+        trials          $trials]
+}
+
+# ------------------------------------------------------------------------------
 # Trim bracket
 # ------------------------------------------------------------------------------
 

@@ -34,6 +34,9 @@ if {[catch {
         detector {
             set result [figures::detector $table [setting SIGNOFF_FLO] 40e-9]
         }
+        offset {
+            set result [figures::offset $table [setting SIGNOFF_FLO] 5e-9 10e-9]
+        }
         default {
             error "no figures for bench '$bench'"
         }

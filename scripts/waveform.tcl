@@ -101,8 +101,9 @@ proc waveform::zero_crossings {times values start stop} {
 # ------------------------------------------------------------------------------
 
 # Trapezoidal integral of the signal against cos and sin over [start, stop],
-# on the simulator's own time points. Returns amplitude and phase in degrees
-# of the component at frequency, as amplitude*cos(2*pi*f*t + phase).
+# on the simulator's own time points with the window edges interpolated.
+# Returns amplitude and phase in degrees of the component at frequency, as
+# amplitude*cos(2*pi*f*t + phase).
 proc waveform::fundamental {times values frequency start stop} {
     if {$stop <= $start} {
         error "empty window $start to $stop"
@@ -115,22 +116,23 @@ proc waveform::fundamental {times values frequency start stop} {
     set quadrature 0.0
     set previous {}
     foreach t $times v $values {
-        if {$t < $start || $t > $stop} {
-            continue
-        }
-        set c [expr {$v * cos($omega * $t)}]
-        set s [expr {$v * sin($omega * $t)}]
         if {$previous ne {}} {
-            lassign $previous t0 c0 s0
-            set in_phase [expr {$in_phase + 0.5 * ($c + $c0) * ($t - $t0)}]
-            set quadrature [expr {$quadrature + 0.5 * ($s + $s0) * ($t - $t0)}]
+            lassign $previous t0 v0
+            set a [expr {max($t0, $start)}]
+            set b [expr {min($t, $stop)}]
+            if {$b > $a} {
+                set slope [expr {($v - $v0) / ($t - $t0)}]
+                set va [expr {$v0 + $slope * ($a - $t0)}]
+                set vb [expr {$v0 + $slope * ($b - $t0)}]
+                set in_phase [expr {$in_phase + 0.5 * ($b - $a) * \
+                    ($va * cos($omega * $a) + $vb * cos($omega * $b))}]
+                set quadrature [expr {$quadrature + 0.5 * ($b - $a) * \
+                    ($va * sin($omega * $a) + $vb * sin($omega * $b))}]
+            }
         }
-        set previous [list $t $c $s]
+        set previous [list $t $v]
     }
-    set span [expr {[lindex $previous 0] - $start}]
-    if {$span <= 0.0} {
-        error "no samples in window $start to $stop"
-    }
+    set span [expr {$stop - $start}]
     set a [expr {2.0 * $in_phase / $span}]
     set b [expr {-2.0 * $quadrature / $span}]
     set amplitude [expr {hypot($a, $b)}]

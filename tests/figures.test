@@ -180,6 +180,93 @@ test detector-same-phase {two codes with the same phase fail} -body {
 } -returnCodes error -match glob -result {the two codes differ by only*}
 
 # ------------------------------------------------------------------------------
+# Detector offset
+# ------------------------------------------------------------------------------
+
+# Last search trial at source phase angle, outputs shifted by shift degrees
+# from the source, with DC offsets on both output pairs
+proc searched {args} {
+    set options [dict merge {angle 1.0 below 0.9375 above 1.0 shift 1.3 bracketed 1
+        undecided 0 trials 6 gain -8.5e-3 input 2.125e-3 offset_i 0.05 offset_q -0.08} $args]
+    dict with options {}
+    set times [grid 0.0 12.5e-9 4e-12]
+    set half_i [square $times 0.25 3.5e9 12.0]
+    set half_q [square $times 0.25 3.5e9 [expr {12.0 + 90.0 + $angle + $shift}]]
+    set table [dict create time $times]
+    dict set table i_p [lmap v $half_i {expr {0.8 + $offset_i + $v}}]
+    dict set table i_n [lmap v $half_i {expr {0.8 - $v}}]
+    dict set table q_p [lmap v $half_q {expr {0.8 + $offset_q + $v}}]
+    dict set table q_n [lmap v $half_q {expr {0.8 - $v}}]
+    foreach {name column} {angle angle_deg below below_deg above above_deg
+            bracketed bracketed undecided undecided_trials trials trial_count
+            gain gain_v_per_deg input input_v} {
+        set value [set $name]
+        dict set table $column [lmap t $times {set value}]
+    }
+    return $table
+}
+
+test offset-known {trip 0.969 in source phase plus 1.3 of shift reads 2.269} -body {
+    dict get [figures::offset [searched] 3.5e9 5e-9 10e-9] offset_deg
+} -match near -result {2.269 0.02}
+
+test offset-negative {a trip below quadrature keeps its sign} -body {
+    dict get [figures::offset [searched angle -3.0 below -3.0625 above -3.0 shift -0.4] 3.5e9 5e-9 10e-9] offset_deg
+} -match near -result {-3.431 0.02}
+
+test offset-shift {the shift is taken from the last trial's own angle} -body {
+    dict get [figures::offset [searched angle 0.9375 shift 1.3] 3.5e9 5e-9 10e-9] shift_deg
+} -match near -result {1.3 0.02}
+
+test offset-output-dc {output offsets of 0.2 V do not move the figure} -body {
+    dict get [figures::offset [searched offset_i 0.2 offset_q -0.2] 3.5e9 5e-9 10e-9] offset_deg
+} -match near -result {2.269 0.02}
+
+test offset-comparator-share {2.125 mV at -8.5 mV per degree is -0.25 degree} -body {
+    dict get [figures::offset [searched] 3.5e9 5e-9 10e-9] comparator_deg
+} -match near -result {-0.25 1e-9}
+
+test offset-detector-share {the rest of the offset is the detector's} -body {
+    dict get [figures::offset [searched] 3.5e9 5e-9 10e-9] detector_deg
+} -match near -result {2.519 0.02}
+
+test offset-detector-share-reversed {a negative comparator input moves the share the other way} -body {
+    dict get [figures::offset [searched input -2.125e-3] 3.5e9 5e-9 10e-9] detector_deg
+} -match near -result {2.019 0.02}
+
+test offset-metastable {a trial left undecided inside the bracket is the trip} -body {
+    dict get [figures::offset [searched angle 0.96875 below 0.96875 above 0.96875] 3.5e9 5e-9 10e-9] trip_source_deg
+} -match near -result {0.96875 1e-9}
+
+test offset-reversed-bracket {a bracket whose ends cross fails} -body {
+    figures::offset [searched below 1.0 above 0.9375] 3.5e9 5e-9 10e-9
+} -returnCodes error -match glob -result {search ended on a bracket*}
+
+test offset-no-gain {a dead detector fails} -body {
+    figures::offset [searched gain 0.0] 3.5e9 5e-9 10e-9
+} -returnCodes error -result {no detector gain}
+
+test offset-unbracketed {a trip beyond the search range fails} -body {
+    figures::offset [searched angle 16.0 below 16.0 above 0.0 bracketed 0] 3.5e9 5e-9 10e-9
+} -returnCodes error -match glob -result {no trip point within the search range*}
+
+test offset-undecided {an undecided comparator fails} -body {
+    figures::offset [searched undecided 1] 3.5e9 5e-9 10e-9
+} -returnCodes error -match glob -result {comparator undecided in 1 of 6 trials}
+
+test offset-wide-bracket {a bracket wider than the search's step fails} -body {
+    figures::offset [searched below 0.0 above 1.0] 3.5e9 5e-9 10e-9
+} -returnCodes error -match glob -result {search ended on a bracket*}
+
+test offset-short-window {fewer than ten LO periods fail} -body {
+    figures::offset [searched] 3.5e9 8e-9 10e-9
+} -returnCodes error -match glob -result {only 7 LO periods*}
+
+test offset-missing-column {a table without the bracket flag fails} -body {
+    figures::offset [dict remove [searched] bracketed] 3.5e9 5e-9 10e-9
+} -returnCodes error -result {waveform has no column bracketed}
+
+# ------------------------------------------------------------------------------
 # Post script
 # ------------------------------------------------------------------------------
 

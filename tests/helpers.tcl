@@ -13,6 +13,13 @@ proc sine {times amplitude frequency phase {offset 0.0}} {
     lmap t $times {expr {$offset + $amplitude * cos($omega * $t + $radians)}}
 }
 
+# Clipped cosine with edges of about a tenth of a period, centred like sine
+proc square {times amplitude frequency phase {offset 0.0}} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set radians [expr {$phase * acos(-1.0) / 180.0}]
+    lmap t $times {expr {$offset + $amplitude * max(-1.0, min(1.0, 4.0 * cos($omega * $t + $radians)))}}
+}
+
 proc grid {start stop step} {
     set result {}
     set count [expr {int(round(($stop - $start) / $step))}]

@@ -37,6 +37,28 @@ test fundamental-offset {a DC offset does not move the fundamental} -body {
     lindex [waveform::fundamental $times [sine $times 0.3 3.5e9 30.0 0.8] 3.5e9 0.0 [expr {10 / 3.5e9}]] 0
 } -match near -result {0.3 0.001}
 
+test fundamental-square {phase of a square wave} -body {
+    lindex [waveform::fundamental $times [square $times 0.5 3.5e9 30.0] 3.5e9 0.0 [expr {10 / 3.5e9}]] 1
+} -match near -result {30.0 0.02}
+
+test fundamental-square-offset {a DC offset on a square wave does not move its phase} -body {
+    lindex [waveform::fundamental $times [square $times 0.5 3.5e9 30.0 0.1] 3.5e9 0.0 [expr {10 / 3.5e9}]] 1
+} -match near -result {30.0 0.02}
+
+# The same offset moves the rising zero crossing by 0.1 V over 44 V/ns, about
+# 2.9 degrees, which is what a crossing-based phase would report.
+test crossing-square-offset {a DC offset on a square wave moves its crossing} -body {
+    set period [expr {1 / 3.5e9}]
+    set clean [waveform::crossing $times [square $times 0.5 3.5e9 30.0] 0.0 rise]
+    set shifted [waveform::crossing $times [square $times 0.5 3.5e9 30.0 0.1] 0.0 rise]
+    expr {($clean - $shifted) / $period * 360.0}
+} -match near -result {2.9 0.1}
+
+test fundamental-window-edges {a window between coarse samples leaks no DC} -body {
+    set coarse [grid 0.0 12e-9 4e-12]
+    lindex [waveform::fundamental $coarse [lrepeat [llength $coarse] 1.0] 3.5e9 [expr {10e-9 - 17 / 3.5e9}] 10e-9] 0
+} -match near -result {0.0 1e-5}
+
 test fundamental-outside {a window beyond the waveform fails} -body {
     waveform::fundamental $times [sine $times 0.3 3.5e9 0.0] 3.5e9 0.0 5e-9
 } -returnCodes error -match glob -result {*outside*}

@@ -54,12 +54,12 @@ C {lab_pin.sym} 1420 -70 0 1 {name=l23 lab=DVSS}
 C {lab_pin.sym} 1420 -100 0 1 {name=l24 lab=DVSS}
 T {drives tail and precharge} 1450 -60 0 0 0.2 0.2 {}
 T {StrongARM latch} 200 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MT l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MT l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l25 lab=TS}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=STB}
 C {lab_pin.sym} 220 230 0 1 {name=l27 lab=AVSS}
 C {lab_pin.sym} 220 200 0 1 {name=l28 lab=AVSS}
-T {tail switch} 250 240 0 0 0.2 0.2 {}
+T {weak tail: the pair's gain hides the latch offset} 250 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 200 0 0 {name=MIP l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 170 0 1 {name=l29 lab=XP}
 C {lab_pin.sym} 420 200 0 0 {name=l30 lab=INP}
