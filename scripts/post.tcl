@@ -52,6 +52,9 @@ if {[catch {
                     [figures::common_mode_ripple $table drv_p drv_n [setting SIGNOFF_FLO] $settled]}]
             }
         }
+        offset {
+            set result [figures::offset $table [setting SIGNOFF_FLO] 5e-9 10e-9]
+        }
         default {
             error "no figures for bench '$bench'"
         }
