@@ -19,7 +19,8 @@ offset: detector and comparator offset referred to output phase
 * of 2 that the filter loses on each path at its centre.
 .param filter_gain=0.53
 .param drive={alo * filter_gain / 4}
-.option method=gear reltol=1e-4
+* Trapezoidal steps of 8 ps, as in benches/solver.spice at 3.5 GHz (make accuracy)
+.option method=trap reltol=1e-3 klu
 
 * The Gilbert pair and the low-pass are drawn inside the core, so this block
 * bench takes their schematics.
@@ -116,7 +117,7 @@ let searching = 1
 while const.searching
   alterparam phase = $&const.angle
   reset
-  tran 4p 13n 0 4p
+  tran 8p 13n 0 8p
   let last = length(time) - 1
   let supply = v(dvdd)[0]
   let split = abs(v(xcmp.q)[last] - v(xcmp.qb)[last])
