@@ -6,5 +6,9 @@
 * converged reference from 2.4 to 6 GHz at every corner (make accuracy). Gear
 * loses phase at such steps, and reltol barely matters, because the ceiling,
 * not the truncation error, sets every step.
+* The ceiling is rounded down to whole picoseconds, the tick of the SAR in
+* Icarus. At 6.25 ps, which puts the time points between ticks, the slow 5 GHz
+* calibration stopped at 131 ns with "timestep too small" at reltol 1e-3 and
+* 5e-4 and with trapezoidal damping (xmu 0.45); at 6 ps it ran through.
 .option method=trap reltol=1e-3 klu
-.param ceiling={min(8e-12, 1 / (32 * flo))}
+.param ceiling={min(8e-12, 1e-12 * floor(1e12 / (32 * flo)))}

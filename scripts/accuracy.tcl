@@ -40,6 +40,7 @@ set settings {
     trap_3e-4_6p    trap 3e-4 6p   klu
     trap_5e-4_8p    trap 5e-4 8p   klu
     trap_1e-3_5p    trap 1e-3 5p   klu
+    trap_1e-3_6p    trap 1e-3 6p   klu
     trap_1e-3_10p   trap 1e-3 10p  klu
     gear_1e-3_10p   gear 1e-3 10p  klu
     trap_1e-3_p20   trap 1e-3 p20  klu
