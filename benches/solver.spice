@@ -9,6 +9,10 @@
 * The ceiling is rounded down to whole picoseconds, the tick of the SAR in
 * Icarus. At 6.25 ps, which puts the time points between ticks, the slow 5 GHz
 * calibration stopped at 131 ns with "timestep too small" at reltol 1e-3 and
-* 5e-4 and with trapezoidal damping (xmu 0.45); at 6 ps it ran through.
-.option method=trap reltol=1e-3 klu
+* 5e-4 and with trapezoidal damping (xmu 0.45). With the 200 uA tune string it
+* stopped at 71 ns even at 6 ps, on the current of an rppd end branch in the
+* bias filter; abstol 1e-10 (100 pA, against currents of microamperes) ran the
+* calibration and the ripple run through and moved no figure of make accuracy
+* by more than 0.003 degree.
+.option method=trap reltol=1e-3 abstol=1e-10 klu
 .param ceiling={min(8e-12, 1e-12 * floor(1e12 / (32 * flo)))}

@@ -102,6 +102,6 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 ## 7. Run time
 
-One calibration at the typical corner, 3.5 GHz and 0.6 Vpp took 871 s of CPU and 14.6 minutes of wall time for 192 ns at a 2 ps step ceiling (`make calibrate`, with other simulations sharing the machine). A 4 ps ceiling gave the same phase error within 0.001 degree and is used since. The whole circuit holds about 440 MOS devices, 180 rppd resistors and the SAR in Icarus, and the tune DAC holds 278 of the MOS devices.
+One calibration at the typical corner, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU with the adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, KLU, 8 ps steps; doc/accuracy.md), against about 900 s with the first build's setting; the 5 CPU-minute aim is not met. In a 24 ns run of the same deck the tune DAC and its select drivers took 26 of 55 s of CPU (the deck with the DAC replaced by two fixed sources, tt, extracted core), so the DAC is still about half of each calibration.
 
-The whole CI run on a clean clone took 58 minutes of wall time and 388 CPU-minutes on 8 cores, both configurations together, which is inside the 60-minute aim by little. An earlier run that stopped after `signoff run signoff/ulliq.toml` took 58 minutes for that configuration alone. The calibrations dominate, 25 of them at about 12 CPU-minutes each on a loaded machine.
+`make test` in the working tree, both configurations together, took 46.6 minutes of wall time and 330 CPU-minutes on 8 cores, against the aim of 35 minutes and 280 CPU-minutes. The locked rows hold 28 calibration-length runs; signoff starts them in the order of the locked rows, so the model calibrations and the 6 GHz point run last.

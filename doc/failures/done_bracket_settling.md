@@ -1,0 +1,19 @@
+# Open finding: done_bracket at slow, a last decision within the settling error
+
+## 1. What was seen
+
+With the 200 uA tune string, trim_check at slow, 3.5 GHz and 0.3 Vpp ended at code 36 with a detected error of +11.24 mV at code 35 and +0.099 mV at code 37, so both neighbours lie on one side and done_bracket is 0 (CI-equivalent `make test` run in the working tree, extracted core). The same run gave a bracket of 1 at tt (code 32) and fast (code 28).
+
+## 2. Cause
+
+The detector's zero lies 0.02 LSB above code 37. The SAR's last trial, code 37 after code 38, read -0.37 mV at the strobe, 10 ns after the code change, against a settled +0.10 mV. The same trial with the comparator inputs behind ideal buffers read -0.29 mV, so the comparator's kickback is a small part. A detector deck with the step from 38 to 37 at slow shows the rest: TUNE_Q overshoots by about 8 mV through the narrow group switch and settles with about 2 ns, TUNE_I moves with a similar time constant, and the low-pass adds its own delay, leaving 0.21 mV (4 % of the step) 10 ns after it. Any decision whose settled error lies within about 0.3 mV (0.04 degree) of zero can fall either way.
+
+## 3. Attempts
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | tune string from 90 to 200 uA | residue of the DAC 10 ns after a step 0.74 mV at slow (from 5.9); bracket 1 at fast (was 0), 0 at slow |
+| 2 | NMOS group switches of the lowest taps twice as wide | dac_settle met (7.86 ns at slow); the slow bracket above is from this design |
+| 3 | PMOS group switches of groups 4 to 7 (I) and 0 to 3 (Q) twice and four times as wide, detector deck only | residue 10 ns after the 38 to 37 step 0.13 and 0.11 mV against 0.21 mV; not built, and the whole-circuit trim_check was not run |
+
+Ways left: a longer settling time for the last decisions within the 200 ns DONE bound (one more clock period fits), or faster tune-line and low-pass settling. The row stays unmet in signoff/pending.
