@@ -17,45 +17,48 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. All figures come from schematic netlists with estimated wire loads and the SAR in Icarus, from one full `signoff run signoff/ulliq.toml` on a clean clone (the CI run of section 7). A row at one corner only is marked with a dash elsewhere.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. Unless a cell says otherwise, the figures come from one `make test` run in the working tree at commit 501fd3d (2026-12-23, 08:05 to 08:52 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. That run is not the clean-clone CI run: no clean-clone run of the present commit has been made. The commit after it adds abstol 1e-10 to the solver (doc/failures/cosim_time_grid.md); the slow 5 GHz cells come from `signoff sim` runs with that setting, because in the make test run the slow 5 GHz calibration stopped with "timestep too small". A dash marks a row that stands at fewer corners.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.21 | 0.34 | 0.62 | met |
-| phase_error_mismatch (8 seeds) | at most 3.0 deg | 0.92 | - | - | met |
-| amplitude_imbalance | at most 0.5 dB | 0.039 | 0.007 | 0.205 | met |
-| supply_ripple (5 GHz) | at most 1.0 deg | 0.67 | 1.60 | - | unmet at slow, pending |
+| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.69 | 0.78 (0.64 at 5 GHz, signoff sim) | 0.42 | met |
+| phase_error_mismatch (8 seeds) | at most 3.0 deg | 1.13 | - | - | met |
+| amplitude_imbalance | at most 0.5 dB | 0.100 | 0.061 (5 GHz, signoff sim) | 0.235 | met |
+| supply_ripple (5 GHz) | at most 1.0 deg | 0.48 | 0.63 | - | met |
 | done_time | at most 200 ns | 160.3 | 160.4 | 160.3 | met |
-| done_bracket | at least 1 | 1 | 1 | 1 | met |
-| power (3.5 GHz) | at most 26 mW | 19.7 | - | - | met |
-| detector_gain | at least 5 mV/deg | 8.46 | 8.63 | 6.39 | met |
-| detector_offset (16 seeds) | at most 0.7 deg sigma | 0.92 | - | - | unmet, pending |
-| model_agreement | at most 1.0 deg | 0.12 | - | - | met |
-| main_function_typical (3.5 GHz, 0.6 Vpp) | at most 2.0 deg | 0.46, code 32 | - | - | met |
-| main_function_swing (5 GHz, -40 and 85 C) | at least 0.8 Vpp | 0.99 | 0.96 | 0.87 | met |
+| done_bracket | at least 1 | 1 (code 32) | 0 (code 36) | 1 (code 28) | unmet at slow, pending |
+| power (3.5 GHz) | at most 26 mW | 19.96 | - | - | met |
+| detector_gain | at least 5 mV/deg | 6.88 | 7.49 | 5.29 | met |
+| detector_offset (16 seeds) | at most 0.7 deg sigma | 0.356 | - | - | met |
+| model_agreement (model against transistors) | at most 1.0 deg | 0.64 | - | - | met |
+| main_function_typical (3.5 GHz, 0.6 Vpp) | at most 2.0 deg | 0.42, code 32 | - | - | met |
+| main_function_swing (5 GHz, -40 and 85 C) | at least 0.8 Vpp | 0.91 | 0.89 | 0.86 | met |
 | logic_bench | 0 failures | 0 | - | - | met (Icarus) |
 | logic_reset | 0 unknowns | 0 | - | - | met (Icarus) |
-| flow_setup_slack | at least 0 ns | 4.65 | - | - | met (stock OpenROAD flow, slow and fast Liberty) |
-| flow_hold_slack | at least 0 ns | 0.097 | - | - | met |
+| flow_setup_slack | at least 0 ns | 4.62 | - | - | met (stock OpenROAD flow, slow and fast Liberty) |
+| flow_hold_slack | at least 0 ns | 0.096 | - | - | met |
 | flow_violations | 0 | 0 | - | - | met |
-| wideband_phase_error (stretch, 2.0 and 6.0 GHz) | at most 2.0 deg | 0.10 | - | - | met |
+| wideband_phase_error (stretch, 2.0 and 6.0 GHz) | at most 2.0 deg | 0.40 | - | - | met |
 | image_rejection (stretch) | at least 32 dB | not measured | - | - | model run over mismatch not written |
 
-The model's own runs give an image rejection of 51 to 67 dB without mismatch at tt (model bench). The figures of the model_agreement row compare the real-number model with a transistor calibration at each frequency.
+The block rows of the project's own configuration, signoff/blocks.toml, come from the same make test run, all from schematic netlists; the table gives the worst figure over the corners each row names.
 
-The block rows of the project's own configuration, signoff/blocks.toml, are listed below with their worst figure at each corner. They come from schematic runs of each block's deck by `signoff run signoff/blocks.toml`, except the lim_buf, detector and comparator figures at slow and fast, which come from standalone runs of the same decks.
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| ppf_span, ppf_step, ppf_reversals | at least 8 deg, at most 0.75 deg, 0 | 9.07 (fast), 0.71 (slow), 0 | met, small-signal |
+| inbuf_hd3 | at most 3 % | 1.37 (slow) | met |
+| lim_imbalance_5g, lim_imbalance_2g4 | at most 0.3 dB | 0.019, 0.004 | met |
+| tail_drain | at least 0.25 V | 0.202 V (slow, 2.4 GHz, 0.6 Vpp, from the run before) | unmet, pending |
+| lim_swing | at least 0.9 Vpp | 0.98 (fast, 85 C) | met |
+| frontend_ripple_pm | at most 0.2 deg | 0.24 (tt) | unmet, pending |
+| lim_ripple_pm | at most 0.3 deg | 0.48 (slow) | unmet, pending |
+| dac_settle, dac_tap_error | at most 8 ns, 1 mV | 7.86 ns (slow), 0.19 mV | met |
+| dac_vref_current | at most 250 uA | 216 (fast) | met |
+| bias_vbn_kick, bias_vb_ppf, bias_vref_current | 1 mV, 0.24 to 0.26 V, 50 uA | 0.009 mV, 0.2497 V, 27.5 uA | met |
+| det_gain, det_ripple, det_settle | at least 8 mV/deg, 1 mV, 8 ns | 8.59 (tt), 0.77 (fast), 6.86 ns (slow) | met |
+| cmp_decision, cmp_errors, cmp_offset | 3 ns, 0, 3.3 mV sigma | 2.12 ns (slow), 0, 1.94 mV | met |
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| ppf_span | at least 8 deg | 10.4 | 10.8 | 9.1 |
-| ppf_step | at most 0.75 deg | 0.60 | 0.71 | 0.43 |
-| ppf_reversals | 0 | 0 | 0 | 0 |
-| inbuf_hd3 | at most 3 % | 1.22 | 1.97 | 1.09 |
-| lim_imbalance_5g, lim_imbalance_2g4 | at most 0.3 dB | 0.037 | 0.005 | 0.035 |
-| lim_swing | at least 0.9 Vpp | 1.07 | 1.04 at 85 C | 0.95 |
-| dac_settle | at most 8 ns to 2 mV | unmet, 3.4 mV left at 10 ns | unmet, 5.9 mV left at 10 ns | |
-| det_ripple | at most 1 mV | 0.65 | 0.34 | 0.77 |
-| cmp_decision | at most 3 ns | 1.03 | 1.59 | 0.88 |
+In that run the tail_drain row gave no figure, because its configuration then named three attempts as out_of_reach records, which signoff reads as files; the commit after it removes them. The 0.202 V comes from the cml_tails deck in the blocks run before this session's changes, which did not touch lo_inbuf or lim_buf.
 
 ## 3. Pins
 
@@ -104,4 +107,4 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 One calibration at the typical corner, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU with the adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, KLU, 8 ps steps; doc/accuracy.md), against about 900 s with the first build's setting; the 5 CPU-minute aim is not met. In a 24 ns run of the same deck the tune DAC and its select drivers took 26 of 55 s of CPU (the deck with the DAC replaced by two fixed sources, tt, extracted core), so the DAC is still about half of each calibration.
 
-`make test` in the working tree, both configurations together, took 46.6 minutes of wall time and 330 CPU-minutes on 8 cores, against the aim of 35 minutes and 280 CPU-minutes. The locked rows hold 28 calibration-length runs; signoff starts them in the order of the locked rows, so the model calibrations and the 6 GHz point run last.
+`make test` in the working tree at commit 501fd3d, both configurations together, took 46.6 minutes of wall time and 330 CPU-minutes on 8 cores (/usr/bin/time around make test), against the project's budget of 240 CPU-minutes (30 minutes on 8 cores) and the 35 minutes and 280 CPU-minutes allowed for this stage. No clean-clone run of .ci/run was timed for the present commit. The locked rows hold 28 calibration-length runs; signoff starts them in the order of the locked rows, so the model calibrations and the 6 GHz point run last.
