@@ -13,6 +13,6 @@
 * stopped at 71 ns even at 6 ps, on the current of an rppd end branch in the
 * bias filter; abstol 1e-10 (100 pA, against currents of microamperes) ran the
 * calibration and the ripple run through and moved no figure of make accuracy
-* by more than 0.003 degree.
+* by more than 0.006 degree.
 .option method=trap reltol=1e-3 abstol=1e-10 klu
 .param ceiling={min(8e-12, 1e-12 * floor(1e12 / (32 * flo)))}

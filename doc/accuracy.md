@@ -29,6 +29,6 @@ Gear at reltol 1e-3 and a 10 ps ceiling lost 0.6 to 1.2 degrees at 5 and 6 GHz. 
 
 ## 4. Uncertainty and cost
 
-The numerical uncertainty of the adopted setting is 0.08 degree of phase and 0.015 dB of imbalance (worst of the table). The 6 ps and 5 ps points were run after the rounding was adopted (`make accuracy`, setting trap_1e-3_6p, and trap_1e-3_5p at 6 GHz). The adopted setting also carries abstol 1e-10 (doc/failures/cosim_time_grid.md); the settings abstol_8p, abstol_6p and abstol_5p of `make accuracy` gave phase offsets within 0.003 degree and imbalances within 0.001 dB of the same settings without it at every point. The smallest margin of a phase row is well over 1 degree and of the imbalance row about 0.3 dB on the schematic, so both exceed it. A SAR decision taken where the detected error lies within that uncertainty of zero can still move the final code by one between settings; such a move is within the quantisation budget.
+The numerical uncertainty of the adopted setting is 0.08 degree of phase and 0.015 dB of imbalance (worst of the table). The 6 ps and 5 ps points were run after the rounding was adopted (`make accuracy`, setting trap_1e-3_6p, and trap_1e-3_5p at 6 GHz). The adopted setting also carries abstol 1e-10 (doc/failures/cosim_time_grid.md); the settings abstol_8p, abstol_6p and abstol_5p of `make accuracy` gave phase offsets within 0.006 degree and imbalances within 0.002 dB of the same settings without it at every point. The smallest margin of a phase row is well over 1 degree and of the imbalance row about 0.3 dB on the schematic, so both exceed it. A SAR decision taken where the detected error lies within that uncertainty of zero can still move the final code by one between settings; such a move is within the quantisation budget.
 
 At the adopted setting the front end costs 17 to 20 ms of CPU per time point. One tt calibration at 3.5 GHz and 0.3 Vpp with the step at 1/32 period (8.9 ps) took 450 s of CPU (calibrate bench, schematic, run beside seven other simulations), against about 900 s for the first build's setting; the 8 ps ceiling adds about 10%.
