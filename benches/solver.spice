@@ -14,5 +14,8 @@
 * bias filter; abstol 1e-10 (100 pA, against currents of microamperes) ran the
 * calibration and the ripple run through and moved no figure of make accuracy
 * by more than 0.006 degree.
-.option method=trap reltol=1e-3 abstol=1e-10 klu
+* From 0.6 Vpp at slow and 5 GHz it stopped again, at 100 ns, on an end branch
+* of the VB_PPF divider. A 1 Tohm shunt on every node (1 pA per volt) ran it
+* through.
+.option method=trap reltol=1e-3 abstol=1e-10 rshunt=1e12 klu
 .param ceiling={min(8e-12, 1e-12 * floor(1e12 / (32 * flo)))}

@@ -28,6 +28,7 @@ set points {
 set brief {
     reference_trap gear_1e-4_4p trap_1e-3_p20 trap_1e-3_p25 trap_1e-3_p32
     trap_1e-3_8p trap_1e-3_8p_p32 trap_lte_1e-4_20p trap_lte_1e-3_12p abstol_8p
+    rshunt_8p
 }
 
 # name, integration method, reltol, step ceiling (Xp, or pN for N steps per
@@ -44,6 +45,9 @@ set settings {
     abstol_8p       trap 1e-3 8p   {klu abstol=1e-10}
     abstol_6p       trap 1e-3 6p   {klu abstol=1e-10}
     abstol_5p       trap 1e-3 5p   {klu abstol=1e-10}
+    rshunt_8p       trap 1e-3 8p   {klu abstol=1e-10 rshunt=1e12}
+    rshunt_6p       trap 1e-3 6p   {klu abstol=1e-10 rshunt=1e12}
+    rshunt_5p       trap 1e-3 5p   {klu abstol=1e-10 rshunt=1e12}
     trap_1e-3_10p   trap 1e-3 10p  klu
     gear_1e-3_10p   gear 1e-3 10p  klu
     trap_1e-3_p20   trap 1e-3 p20  klu

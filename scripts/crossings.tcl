@@ -19,11 +19,11 @@ set crossings {
 }
 
 # A configuration's text with its corners replaced by the crossings and every
-# row opened to all of them
+# row opened to all of them. Reasons stay, because a deck without a supply
+# needs one.
 proc crossing_config {text} {
     regsub -all {\[\[corner\]\][^\[]*} $text {} text
-    regsub -all -line {^corners\s*=.*$} $text {} text
-    regsub -all -line {^reason\s*=.*$} $text {} text
+    regsub -all -line {^corners\s*=.*\n} $text {} text
     regsub -all -line {^include\s*=.*$} $text {} text
     set corners {}
     foreach {name process vdd temp passives dvdd} $::crossings {
@@ -57,8 +57,12 @@ close $handle
 set handle [open [file join $out blocks.toml] w]
 puts $handle [crossing_config $text]
 close $handle
+# comparator_offset is a mismatch run, which signoff makes at the typical
+# corner only
 foreach {match bench} [regexp -all -inline {\[\[bench\]\]\s*name\s*=\s*"([^"]+)"} $text] {
-    lappend runs blocks $bench
+    if {$bench ne "comparator_offset"} {
+        lappend runs blocks $bench {}
+    }
 }
 
 set handle [open [file join $root signoff ulliq.toml] r]
@@ -68,13 +72,13 @@ set handle [open [file join $out ulliq.toml] w]
 puts $handle "kind = \"models\"\nkit = \"ihp-sg13g2\"\n\n\[models\]\nno_liberty = \"crossing runs judged by hand\"\n"
 puts $handle [crossing_config $text]
 close $handle
-lappend runs ulliq swing
+lappend runs ulliq swing {--at flo=5e9 --at alo=0.3}
 
 set failed 0
-foreach {config bench} $runs {
+foreach {config bench conditions} $runs {
     if {[catch {
         exec signoff sim [file join $out $config.toml] $bench --corner $names --samples 0 \
-            -j $jobs --out [file join $out $bench] >@ stdout 2>@ stderr
+            {*}$conditions -j $jobs --out [file join $out $bench] >@ stdout 2>@ stderr
     } message]} {
         puts "crossings: $bench: [lindex [split $message \n] 0]"
         incr failed

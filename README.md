@@ -97,7 +97,18 @@ The main job, one calibration of the whole circuit at the typical corner at 3.5 
 make calibrate
 ```
 
-`make clock_shift` and `make late_lo` run the calibrations of Recorded runs outside CI, and `make plots` redraws the plots in doc/
+The runs outside CI are make targets. Their results are in doc/recorded_runs.md, doc/accuracy.md and doc/crossings.md.
+
+| Target | Runs |
+|---|---|
+| `make clock_shift` | calibration at 2.4 GHz with CLK moved by a quarter LO period |
+| `make late_lo` | calibration with the LO starting 100 ns after the release |
+| `make ripple_drift` | ripple bench without ripple, tt and slow |
+| `make ripple_band` | ripple bench at 2.4 and 3.5 GHz, tt and slow |
+| `make full_drive` | calibrations from 0.6 Vpp at 2.4 and 5.0 GHz, slow and fast |
+| `make accuracy` | solver settings against a converged reference |
+| `make crossings` | block benches and the swing at the crossings of the operating ranges |
+| `make plots` | the plots in doc/ |
 
 ## 6. Tools
 

@@ -2,7 +2,7 @@
 
 ## 1. Adopted setting
 
-Every whole-circuit bench includes benches/solver.spice: trapezoidal integration, reltol 1e-3, KLU, and a step ceiling of 8 ps, or 1/32 of the LO period rounded down to whole picoseconds where that is shorter (6 ps at 5 GHz, 5 ps at 6 GHz). The rounding keeps the time points on the picosecond ticks of the SAR in Icarus; with 6.25 ps the slow 5 GHz calibration stopped with "timestep too small" (doc/failures/cosim_time_grid.md). The first build used gear, reltol 1e-4 and a 4 ps ceiling everywhere, which costs about twice the time points.
+Every whole-circuit bench includes benches/solver.spice: trapezoidal integration, reltol 1e-3, abstol 1e-10, a 1 Tohm shunt on every node, KLU, and a step ceiling of 8 ps, or 1/32 of the LO period rounded down to whole picoseconds where that is shorter (6 ps at 5 GHz, 5 ps at 6 GHz). The rounding keeps the time points on the picosecond ticks of the SAR in Icarus; with 6.25 ps the slow 5 GHz calibration stopped with "timestep too small" (doc/failures/cosim_time_grid.md). The first build used gear, reltol 1e-4 and a 4 ps ceiling everywhere, which costs about twice the time points.
 
 In every run below the ceiling, not the truncation error, set each step: the number of time points equals the run length over the ceiling. CPU time is therefore proportional to the ceiling's inverse, and reltol changes the result and the cost very little.
 
@@ -29,6 +29,6 @@ Gear at reltol 1e-3 and a 10 ps ceiling lost 0.6 to 1.2 degrees at 5 and 6 GHz. 
 
 ## 4. Uncertainty and cost
 
-The numerical uncertainty of the adopted setting is 0.08 degree of phase and 0.015 dB of imbalance (worst of the table). The 6 ps and 5 ps points were run after the rounding was adopted (`make accuracy`, setting trap_1e-3_6p, and trap_1e-3_5p at 6 GHz). The adopted setting also carries abstol 1e-10 (doc/failures/cosim_time_grid.md); the settings abstol_8p, abstol_6p and abstol_5p of `make accuracy` gave phase offsets within 0.006 degree and imbalances within 0.002 dB of the same settings without it at every point. The smallest margin of a phase row is well over 1 degree and of the imbalance row about 0.3 dB on the schematic, so both exceed it. A SAR decision taken where the detected error lies within that uncertainty of zero can still move the final code by one between settings; such a move is within the quantisation budget.
+The numerical uncertainty of the adopted setting is 0.08 degree of phase and 0.015 dB of imbalance (worst of the table). The 6 ps and 5 ps points were run after the rounding was adopted (`make accuracy`, setting trap_1e-3_6p, and trap_1e-3_5p at 6 GHz). The adopted setting also carries abstol 1e-10 (doc/failures/cosim_time_grid.md); the settings abstol_8p, abstol_6p and abstol_5p of `make accuracy` gave phase offsets within 0.006 degree and imbalances within 0.002 dB of the same settings without it at every point. It also carries a 1 Tohm shunt on every node (rshunt 1e12), added after a further stop at slow, 5 GHz and 0.6 Vpp; the settings rshunt_8p, rshunt_6p and rshunt_5p gave the same phase offsets as abstol_8p, abstol_6p and abstol_5p within 0.0001 degree, and the same imbalances, at all eight points (`make accuracy`, 2026-12-23). The smallest margin of a phase row is well over 1 degree and of the imbalance row about 0.3 dB on the schematic, so both exceed it. A SAR decision taken where the detected error lies within that uncertainty of zero can still move the final code by one between settings; such a move is within the quantisation budget.
 
 At the adopted setting the front end costs 17 to 20 ms of CPU per time point. One tt calibration at 3.5 GHz and 0.3 Vpp with the step at 1/32 period (8.9 ps) took 450 s of CPU (calibrate bench, schematic, run beside seven other simulations), against about 900 s for the first build's setting; the 8 ps ceiling adds about 10%.

@@ -14,6 +14,6 @@ The detector's zero lies 0.02 LSB above code 37. The SAR's last trial, code 37 a
 |---|---|---|
 | 1 | tune string from 90 to 200 uA | residue of the DAC 10 ns after a step 0.74 mV at slow (from 5.9); bracket 1 at fast (was 0), 0 at slow |
 | 2 | NMOS group switches of the lowest taps twice as wide | dac_settle met (7.86 ns at slow); the slow bracket above is from this design |
-| 3 | PMOS group switches of groups 4 to 7 (I) and 0 to 3 (Q) twice and four times as wide, detector deck only | residue 10 ns after the 38 to 37 step 0.13 and 0.11 mV against 0.21 mV; not built, and the whole-circuit trim_check was not run |
+| 3 | PMOS group switches of groups 4 to 7 (I) and 0 to 3 (Q) twice as wide (0.3 to 0.5 um up to 0.6 to 1 um) | detector deck: residue 10 ns after the 38 to 37 step 0.13 mV against 0.21 mV (0.11 mV at four times). Built and run on the whole circuit (signoff sim trim_check, tt, slow and fast, extracted core; tune_dac_settle, tt and slow, schematic): code 36 at slow with +11.26 mV at 35 and +0.102 mV at 37, bracket still 0; tt and fast unchanged (codes 32 and 28, bracket 1). dac_settle grew to 8.06 ns at slow (limit 8) and 7.05 ns at tt, so the wider switches' charge costs more than their resistance saves. Not kept |
 
-Ways left: a longer settling time for the last decisions within the 200 ns DONE bound (one more clock period fits), or faster tune-line and low-pass settling. The row stays unmet in signoff/pending.
+Ways left: a longer settling time for the last decisions within the 200 ns DONE bound (one more clock period fits, but it lengthens every whole-circuit run by 20 ns, about 10 % of the CI's simulation), or faster tune-line and low-pass settling. After three recorded attempts the row stays unmet in signoff/pending with its best figure.
