@@ -94,7 +94,7 @@ The plan was reviewed against the specification before design work began, and a 
      - Moderate
      - RST_N in benches/macro_bench.spice asserts within the first 150 ps, so Icarus sees a power-on edge, and is released 1 ns after the first falling edge of CLK. CLK is low at the operating point. In place of two bridge models keyed on the unknown level, the co-simulation wrapper tb/ulliq_cosim.sv inverts the outputs that are high in reset (CODE5, DET_EN, tap select 0 and group select 4) and an inverting bridge model restores them, so the low outputs of d_cosim before its first event give code 32 with DET_EN high. swing.sp holds the reset for the whole 16 ns and takes the swing from the fundamental over the last 4 ns.
      - main_function_swing row (swing bench, 5 GHz, 0.3 Vpp, -40 and 85 C), and the calibration plot.
-     - Swing met. The plot in doc/ predates the change.
+     - Met.
    * - BR6
      - The ripple bench took the spread of zero-crossing deviations over about 18 ns after DONE, so slow settling after DONE counted as ripple modulation.
      - Minor
@@ -169,8 +169,8 @@ The table below gives the present result of each finding and the run that made i
      - The largest excursion of VBN while DET_EN switches is 0.009 mV against 1 mV, met. VBN_DET with DET_EN low is at most 5.3 uV (fast) against 0.01 V. The drift of doc/failures/detector_drift.md was measured on the first build, and no measurement since the change is recorded.
      - bias_vbn_kick, bias_gen_switch, and bias_detector_off, bias_gen_op, make test, schematic.
    * - BR5
-     - The smaller output swing at 5 GHz from 0.3 Vpp with the reset held is 0.91 Vpp at tt, 0.89 at slow and 0.86 at fast (worst of -40 and 85 C) against 0.8, met. doc/calibration.png was drawn from the first build and shows code 0 until the first falling edge of CLK. It has not been redrawn since the change, so the plot does not yet show the start from code 32.
-     - main_function_swing, swing, make test, extracted core. doc/calibration.png, calibrate, tt, schematic, first build.
+     - The smaller output swing at 5 GHz from 0.3 Vpp with the reset held is 0.91 Vpp at tt, 0.89 at slow and 0.86 at fast (worst of -40 and 85 C) against 0.8, met. doc/calibration.png shows code 32 from time zero, with the first trial code at about 73 ns, and DONE 160.3 ns after the release.
+     - main_function_swing, swing, make test, extracted core. doc/calibration.png, make plots (calibrate, tt, 3.5 GHz, 0.6 Vpp), extracted core, 2026-12-23.
    * - BR6
      - The ripple modulation over the new window is 0.48 degree at tt and 0.63 at slow, met (BR1). Without ripple the same window gives 0.038 degree at tt and 0.033 at slow, so the figure is ripple modulation and not settling after DONE.
      - supply_ripple, ripple, 5 GHz, 0.3 Vpp, extracted core, make test at tt and signoff sim at slow. make ripple_drift, tt and slow, 5 GHz, 0.3 Vpp, extracted core (Recorded runs outside CI, section 3).

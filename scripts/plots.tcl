@@ -46,7 +46,7 @@ proc calibration_plot {table_path output} {
     }
     plot::lines $output "Calibration at 3.5 GHz, 0.6 Vpp, typical corner" "time (ns)" "code" \
         [list [list "CODE" $xs $codes #1f4e99] [list "DONE (60 = high)" $xs $flags #a83232]] \
-        "calibrate bench, schematic, SAR in Icarus through d_cosim"
+        "calibrate bench, extracted core, other blocks from schematics, SAR in Icarus"
 }
 
 switch -- [lindex $argv 0] {
