@@ -169,7 +169,7 @@ The table below gives the present result of each finding and the run that made i
      - The largest excursion of VBN while DET_EN switches is 0.009 mV against 1 mV, met. VBN_DET with DET_EN low is at most 5.3 uV (fast) against 0.01 V. The drift of doc/failures/detector_drift.md was measured on the first build, and no measurement since the change is recorded.
      - bias_vbn_kick, bias_gen_switch, and bias_detector_off, bias_gen_op, make test, schematic.
    * - BR5
-     - The smaller output swing at 5 GHz from 0.3 Vpp with the reset held is 0.91 Vpp at tt, 0.89 at slow and 0.86 at fast (worst of -40 and 85 C) against 0.8, met. doc/calibration.png shows code 32 from time zero, with the first trial code at about 73 ns, and DONE 160.3 ns after the release.
+     - The smaller output swing at 5 GHz from 0.3 Vpp with the reset held is 0.91 Vpp at tt, 0.89 at slow and 0.86 at fast (worst of -40 and 85 C) against 0.8, met. doc/calibration.png shows code 32 from time zero, with the second trial code applied at 71.3 ns, and DONE 160.3 ns after the release.
      - main_function_swing, swing, make test, extracted core. doc/calibration.png, make plots (calibrate, tt, 3.5 GHz, 0.6 Vpp), extracted core, 2026-12-23.
    * - BR6
      - The ripple modulation over the new window is 0.48 degree at tt and 0.63 at slow, met (BR1). Without ripple the same window gives 0.038 degree at tt and 0.033 at slow, so the figure is ripple modulation and not settling after DONE.
