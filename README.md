@@ -17,13 +17,13 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. Unless a cell says otherwise, the figures come from one `make test` run in the working tree at commit 501fd3d (2026-12-23, 08:05 to 08:52 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. That run is not the clean-clone CI run: no clean-clone run of the present commit has been made. The commit after it adds abstol 1e-10 to the solver (doc/failures/cosim_time_grid.md); the slow 5 GHz cells come from `signoff sim` runs with that setting, because in the make test run the slow 5 GHz calibration stopped with "timestep too small". A dash marks a row that stands at fewer corners.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit df0815d (2026-12-23, 16:23 to 17:13 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. A dash marks a row that stands at fewer corners.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.69 | 0.78 (0.64 at 5 GHz, signoff sim) | 0.42 | met |
+| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.69 | 0.78 | 0.42 | met |
 | phase_error_mismatch (8 seeds) | at most 3.0 deg | 1.13 | - | - | met |
-| amplitude_imbalance | at most 0.5 dB | 0.100 | 0.061 (5 GHz, signoff sim) | 0.235 | met |
+| amplitude_imbalance | at most 0.5 dB | 0.100 | 0.061 | 0.235 | met |
 | supply_ripple (5 GHz) | at most 1.0 deg | 0.48 | 0.63 | - | met |
 | done_time | at most 200 ns | 160.3 | 160.4 | 160.3 | met |
 | done_bracket | at least 1 | 1 (code 32) | 0 (code 36) | 1 (code 28) | unmet at slow, pending |
@@ -38,17 +38,17 @@ The table below lists every row of the specification's locked limits with the wo
 | flow_setup_slack | at least 0 ns | 4.62 | - | - | met (stock OpenROAD flow, slow and fast Liberty) |
 | flow_hold_slack | at least 0 ns | 0.096 | - | - | met |
 | flow_violations | 0 | 0 | - | - | met |
-| wideband_phase_error (stretch, 2.0 and 6.0 GHz) | at most 2.0 deg | 0.40 | - | - | met |
+| wideband_phase_error (stretch, 2.0 and 6.0 GHz) | at most 2.0 deg | 0.41 | - | - | met |
 | image_rejection (stretch) | at least 32 dB | not measured | - | - | model run over mismatch not written |
 
-The block rows of the project's own configuration, signoff/blocks.toml, come from the same make test run, all from schematic netlists; the table gives the worst figure over the corners each row names.
+The block rows of the project's own configuration, signoff/blocks.toml, come from the same CI run, all from schematic netlists; the table gives the worst figure over the corners each row names.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | ppf_span, ppf_step, ppf_reversals | at least 8 deg, at most 0.75 deg, 0 | 9.07 (fast), 0.71 (slow), 0 | met, small-signal |
 | inbuf_hd3 | at most 3 % | 1.37 (slow) | met |
 | lim_imbalance_5g, lim_imbalance_2g4 | at most 0.3 dB | 0.019, 0.004 | met |
-| tail_drain | at least 0.25 V | 0.202 V (slow, 2.4 GHz, 0.6 Vpp, from the run before) | unmet, pending |
+| tail_drain | at least 0.25 V | 0.202 V (slow, 2.4 GHz, 0.6 Vpp) | unmet, pending |
 | lim_swing | at least 0.9 Vpp | 0.98 (fast, 85 C) | met |
 | frontend_ripple_pm | at most 0.2 deg | 0.24 (tt) | unmet, pending |
 | lim_ripple_pm | at most 0.3 deg | 0.48 (slow) | unmet, pending |
@@ -58,7 +58,7 @@ The block rows of the project's own configuration, signoff/blocks.toml, come fro
 | det_gain, det_ripple, det_settle | at least 8 mV/deg, 1 mV, 8 ns | 8.59 (tt), 0.77 (fast), 6.86 ns (slow) | met |
 | cmp_decision, cmp_errors, cmp_offset | 3 ns, 0, 3.3 mV sigma | 2.12 ns (slow), 0, 1.94 mV | met |
 
-In that run the tail_drain row gave no figure, because its configuration then named three attempts as out_of_reach records, which signoff reads as files; the commit after it removes them. The 0.202 V comes from the cml_tails deck in the blocks run before this session's changes, which did not touch lo_inbuf or lim_buf.
+The crossings of the operating ranges (doc/crossings.md) add misses that stand in signoff/pending, among them the whole circuit's swing of 0.716 Vpp at ff, 85 C and 1.08 V.
 
 ## 3. Pins
 
@@ -116,6 +116,6 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 ## 7. Run time
 
-One calibration at the typical corner, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU with the adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, KLU, 8 ps steps; doc/accuracy.md), against about 900 s with the first build's setting; the 5 CPU-minute aim is not met. In a 24 ns run of the same deck the tune DAC and its select drivers took 26 of 55 s of CPU (the deck with the DAC replaced by two fixed sources, tt, extracted core), so the DAC is still about half of each calibration.
+One calibration at the typical corner, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU with the adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, a 1 Tohm node shunt, KLU, 8 ps steps; doc/accuracy.md), against about 900 s with the first build's setting; the 5 CPU-minute aim is not met. In a 24 ns run of the same deck the tune DAC and its select drivers took 26 of 55 s of CPU (the deck with the DAC replaced by two fixed sources, tt, extracted core), so the DAC is still about half of each calibration.
 
-`make test` in the working tree at commit 501fd3d, both configurations together, took 46.6 minutes of wall time and 330 CPU-minutes on 8 cores (/usr/bin/time around make test), against the project's budget of 240 CPU-minutes (30 minutes on 8 cores) and the 35 minutes and 280 CPU-minutes allowed for this stage. No clean-clone run of .ci/run was timed for the present commit. The locked rows hold 28 calibration-length runs; signoff starts them in the order of the locked rows, so the model calibrations and the 6 GHz point run last.
+The clean-clone run of .ci/run at commit df0815d took 50 minutes of wall time and 363 CPU-minutes on 8 cores (/usr/bin/time around .ci/run, with an empty HOME; a seven-minute calibration of `make plots` ran beside it for its first minutes). That misses the project's budget of 240 CPU-minutes (30 minutes on 8 cores) and the 35 minutes and 280 CPU-minutes allowed for this stage. The CI run before it, of commit 3318753, took 2733 s. The locked rows hold 28 calibration-length runs. By the run folders' times, calibrate took 55 % of the simulation time, trim_check and model 8 % each, ripple 7 %, detector and offset 5 % each and every block bench together under 10 %. signoff starts the runs in the order of the locked rows, so the model calibrations and the 6 GHz point run last, and the last four minutes use one or two cores.
