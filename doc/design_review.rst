@@ -123,7 +123,7 @@ The plan was reviewed against the specification before design work began, and a 
 2. Results
 ==========
 
-The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the run in the working tree at commit 501fd3d (2026-12-23) that the datasheet, section Results, reports. It simulated the whole circuit (signoff/ulliq.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml) from schematics. Block figures are the worst over the corners each row names. No clean-clone CI run of the present commit has been made. A later commit adds abstol 1e-10 to the solver, and the slow 5 GHz whole-circuit figures come from signoff sim runs with that setting, because the slow 5 GHz calibration of make test stopped with "timestep too small" (doc/failures/cosim_time_grid.md).
+The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the clean-clone run of .ci/run at commit df0815d (2026-12-23) that the datasheet, section Results, reports. It simulated the whole circuit (signoff/ulliq.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml) from schematics. Block figures are the worst over the corners each row names. Its solver carried abstol 1e-10 and a 1 Tohm node shunt (doc/failures/cosim_time_grid.md).
 
 .. list-table::
    :header-rows: 1
@@ -142,11 +142,11 @@ The table below gives the present result of each finding and the run that made i
      - The span is at least 9.07 degrees (fast), the largest step 0.71 degree (slow), with no reversal, so the rows are met. The drawn filter's I/Q error at code 32 and 3.5 GHz is 1.023, 1.018 and 1.055 degrees at tt, slow and fast against 2.0. The full-drive transient sweep of every code is not written and stands in signoff/pending.
      - ppf_span, ppf_step and ppf_reversals, ppf_codes, make test, schematic, small-signal with ideal tap voltages. core_filter_phase, core_phase, signoff run of signoff/core.toml, extracted core, small-signal.
    * - DR4
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU with the adopted solver, against about 900 s with the first build's setting. make test, with both configurations together, took 46.6 minutes of wall time and 330 CPU-minutes on 8 cores against 240 CPU-minutes, with 28 calibration-length runs in the locked rows. The time of a clean-clone CI run was not measured.
-     - calibrate, tt (the datasheet, section Run time, does not name the netlist of that run). make test under /usr/bin/time.
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU with the adopted solver, against about 900 s with the first build's setting. The clean-clone CI run took 50 minutes of wall time and 363 CPU-minutes on 8 cores against 240 CPU-minutes, with 28 calibration-length runs in the locked rows.
+     - calibrate, tt (the datasheet, section Run time, does not name the netlist of that run). .ci/run under /usr/bin/time.
    * - DR5
      - Output imbalance from 140 mVpp with 6.5 dB more on the other limiter is 0.019 dB at 5 GHz and 0.004 dB at 2.4 GHz against 0.3 dB, met. The whole-circuit imbalance after calibration is 0.100 dB at tt, 0.061 dB at slow and 0.235 dB at fast against 0.5 dB. The AM-to-PM between the two limiters (4.4 to 6.5 degrees) was measured on the first build and is not recorded for the present limiter.
-     - lim_imbalance_5g (tt, slow) and lim_imbalance_2g4 (tt, fast), lim_buf_imbalance, make test, schematic. amplitude_imbalance, calibrate, 0.3 Vpp, make test, extracted core (slow 5 GHz from signoff sim).
+     - lim_imbalance_5g (tt, slow) and lim_imbalance_2g4 (tt, fast), lim_buf_imbalance, make test, schematic. amplitude_imbalance, calibrate, 0.3 Vpp, make test, extracted core .
    * - DR6
      - The worst clock-to-output delay at 0.5 mV of overdrive is 2.12 ns (slow) over common modes of 0.55 to 0.9 V, with no wrong decision. The comparator offset is at most 1.94 mV sigma against 3.3 mV. All three rows are met.
      - cmp_decision and cmp_errors, comparator_cm, and cmp_offset, comparator_offset (16 seeds), make test, schematic.
@@ -158,7 +158,7 @@ The table below gives the present result of each finding and the run that made i
      - inbuf_hd3, inbuf_harmonics with the filter as load, make test, schematic (corner figures from doc/failures/inbuf_ripple.md). main_function_typical, calibrate, make test, extracted core.
    * - BR1
      - The ripple modulation of the whole circuit is 0.48 degree at tt and 0.63 at slow against 1.0, met. The least limiter tail drain voltage at slow is 0.202 V at 2.4 GHz and 0.241 V at 5 GHz against 0.25 V, and lo_inbuf's tails keep 0.251 V, so tail_drain is unmet at slow and stands in signoff/pending. The limiters alone give 0.347 degree at tt and 0.484 at slow against 0.3 each, so lim_ripple_pm is unmet and pending. The smaller limiter swing is 0.98 Vpp at fast and 85 C against 0.9, and the compression rows hold (DR5).
-     - supply_ripple, ripple, 5 GHz, 0.3 Vpp, extracted core, make test at tt and signoff sim at slow. tail_drain, cml_tails, 0.6 Vpp, schematic, from the blocks run before make test, which gave the row no figure (doc/failures/lim_buf_headroom.md, doc/failures/inbuf_ripple.md). lim_ripple_pm, lim_buf_ripple, and lim_swing, lim_buf_swing, make test, schematic.
+     - supply_ripple, ripple, 5 GHz, 0.3 Vpp, extracted core, make test. tail_drain, cml_tails, 0.6 Vpp, make test, schematic (doc/failures/lim_buf_headroom.md, doc/failures/inbuf_ripple.md). lim_ripple_pm, lim_buf_ripple, and lim_swing, lim_buf_swing, make test, schematic.
    * - BR2
      - The front end gives 0.242 degree at tt and 0.195 at slow against its 0.2 share, so frontend_ripple_pm is unmet at tt and pending. The driven inputs carry 28 mVpp of common-mode ripple. In a test run of a buffer variant with TUNE_I driven by an ideal copy of that common mode, I fell from 0.23 to 0.06 degree at tt, which puts this path at about 0.15 degree on I. The split of the whole-circuit figure into I and Q is not recorded for the present build.
      - frontend_ripple_pm, frontend_ripple, 5 GHz, code 32, schematic (signoff/pending). Common mode and test run from doc/failures/inbuf_ripple.md, schematic, a variant with 80 um pairs and 200 ohm of degeneration, not the built buffer.
@@ -173,7 +173,7 @@ The table below gives the present result of each finding and the run that made i
      - main_function_swing, swing, make test, extracted core. doc/calibration.png, make plots (calibrate, tt, 3.5 GHz, 0.6 Vpp), extracted core, 2026-12-23.
    * - BR6
      - The ripple modulation over the new window is 0.48 degree at tt and 0.63 at slow, met (BR1). Without ripple the same window gives 0.038 degree at tt and 0.033 at slow, so the figure is ripple modulation and not settling after DONE.
-     - supply_ripple, ripple, 5 GHz, 0.3 Vpp, extracted core, make test at tt and signoff sim at slow. make ripple_drift, tt and slow, 5 GHz, 0.3 Vpp, extracted core (Recorded runs outside CI, section 3).
+     - supply_ripple, ripple, 5 GHz, 0.3 Vpp, extracted core, make test. make ripple_drift, tt and slow, 5 GHz, 0.3 Vpp, extracted core (Recorded runs outside CI, section 3).
    * - BR7
      - No VB50 or VB75 net remains in the schematics, netlists or benches, tune_dac has no AVDD pin, and the comment reads third order. No figure belongs to this finding.
      - Schematics of bias_gen and tune_dac and spice/core.spice since commit 73a9a96, netlisted in make test.
@@ -181,5 +181,5 @@ The table below gives the present result of each finding and the run that made i
      - logic_reset gives 0 unknowns over every sample from 0.1 ns after the power-on edge, met. The planted fault logic_done_unreset was caught by logic_reset with 2058 unknowns.
      - logic_reset, logic bench, and the faults check of signoff/ulliq.toml, make test, Icarus.
    * - BR9
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU against the aim of 300 s, so the aim is not met. In a 24 ns run the tune DAC and its select drivers took 26 of 55 s of CPU, so the DAC is still about half of each calibration. make test took 330 CPU-minutes against 240, and 46.6 minutes of wall time. The numerical uncertainty of the adopted setting is 0.08 degree of phase and 0.015 dB of imbalance, and abstol 1e-10 moved no figure of make accuracy by more than 0.006 degree.
-     - calibrate, tt, netlist not named (the datasheet, section Run time). DAC share, tt, extracted core, with the DAC replaced by two fixed sources. make test under /usr/bin/time. make accuracy, front end at code 32, schematic (doc/accuracy.md).
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU against the aim of 300 s, so the aim is not met. In a 24 ns run the tune DAC and its select drivers took 26 of 55 s of CPU, so the DAC is still about half of each calibration. The clean-clone CI run took 363 CPU-minutes against 240, and 50 minutes of wall time against 35. The numerical uncertainty of the adopted setting is 0.08 degree of phase and 0.015 dB of imbalance, and abstol 1e-10 moved no figure of make accuracy by more than 0.006 degree.
+     - calibrate, tt, netlist not named (the datasheet, section Run time). DAC share, tt, extracted core, with the DAC replaced by two fixed sources. .ci/run under /usr/bin/time. make accuracy, front end at code 32, schematic (doc/accuracy.md).
