@@ -16,7 +16,6 @@ benches/solver.spice rounds the ceiling down to whole picoseconds: 6 ps at 5 GHz
 
 With the 200 uA tune string the same calibration stopped at 71.3 ns even at 6 ps, again naming an rppd end branch of the bias filter, so the picosecond grid was not the whole cause. A standalone run of that deck to 80 ns stopped at the same time with itl4 40 and with xmu 0.3, and ran through with abstol 1e-10, gmin 1e-10 or rshunt 1e12. abstol 1e-10 was adopted, because the stop is on a branch current: the slow 5 GHz calibration then gave code 43 and 0.64 degree, and the ripple run 0.63 degree (signoff sim, slow, 5 GHz, extracted core), and `make accuracy` (settings abstol_8p, abstol_6p, abstol_5p) moved no phase figure by more than 0.006 degree against the same setting without it.
 
-
 ## 5. Third stop
 
 From 0.6 Vpp at slow and 5 GHz (`make full_drive`) the calibration stopped at 100 ns, a rising edge of CLK, on an end branch of the VB_PPF divider (xbias.xrd0), with abstol 1e-10 in place. The same deck ran through with a 1 Tohm shunt on every node (rshunt 1e12, 1 pA per volt), giving code 43 and 0.61 degree. The shunt was adopted for every whole-circuit bench, and `make accuracy` gave the same phase offsets with it as without it, within 0.0001 degree, at all eight points. The cause inside the resistor model is still not known.
