@@ -118,4 +118,4 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 One calibration at the typical corner, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU with the adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, a 1 Tohm node shunt, KLU, 8 ps steps; doc/accuracy.md), against about 900 s with the first build's setting; the 5 CPU-minute aim is not met. In a 24 ns run of the same deck the tune DAC and its select drivers took 26 of 55 s of CPU (the deck with the DAC replaced by two fixed sources, tt, extracted core), so the DAC is still about half of each calibration.
 
-The clean-clone run of .ci/run at commit df0815d took 50 minutes of wall time and 363 CPU-minutes on 8 cores (/usr/bin/time around .ci/run, with an empty HOME; a seven-minute calibration of `make plots` ran beside it for its first minutes). That misses the project's budget of 240 CPU-minutes (30 minutes on 8 cores) and the 35 minutes and 280 CPU-minutes allowed for this stage. The CI run before it, of commit 3318753, took 2733 s. The locked rows hold 28 calibration-length runs. By the run folders' times, calibrate took 55 % of the simulation time, trim_check and model 8 % each, ripple 7 %, detector and offset 5 % each and every block bench together under 10 %. signoff starts the runs in the order of the locked rows, so the model calibrations and the 6 GHz point run last, and the last four minutes use one or two cores.
+The clean-clone run of .ci/run at commit df0815d took 50 minutes of wall time and 363 CPU-minutes on 8 cores (/usr/bin/time around .ci/run, with an empty HOME; a calibration of `make plots` ran beside it for about its first ten minutes). That misses the project's budget of 240 CPU-minutes (30 minutes on 8 cores) and the 35 minutes and 280 CPU-minutes allowed for this stage. The CI run before it, of commit 3318753, took 2733 s. The locked rows hold 28 calibration-length runs. By the run folders' times, calibrate took 55 % of the simulation time, trim_check and model 8 % each, ripple 7 %, detector and offset 5 % each and every block bench together under 10 %. signoff starts the runs in the order of the locked rows, so the model calibrations and the 6 GHz point run last, and the last four minutes use one or two cores.
