@@ -116,7 +116,7 @@ The plan was reviewed against the specification before design work began, and a 
    * - BR9
      - About 28 calibration-length runs stand in CI. A budget of 240 CPU-minutes (30 minutes on 8 cores) leaves about 5 CPU-minutes for each, against about 12 measured on the first build.
      - Serious
-     - The whole-circuit benches use trapezoidal integration at reltol 1e-3 with abstol 1e-10 and KLU, and a step ceiling of 8 ps or 1/32 LO period rounded down to whole picoseconds (6 ps at 5 GHz, 5 ps at 6 GHz). The setting was compared with a 1 ps, reltol 1e-5 reference at eight corner and frequency points (doc/accuracy.md). The tune DAC decoder moved into the SAR, which took the macro from 437 to 361 MOS devices. trim_check runs the calibration and the steps to k-1 and k+1 in one transient through a bench-side wrapper of the SAR (tb/ulliq_trim_check.sv).
+     - The whole-circuit benches use trapezoidal integration at reltol 1e-3 with abstol 1e-10 and KLU, and a step ceiling of 8 ps up to 5 GHz and 1/32 LO period rounded down to whole picoseconds above (5 ps at 6 GHz). The setting was compared with a 1 ps, reltol 1e-5 reference at eight corner and frequency points (doc/accuracy.md). The tune DAC decoder moved into the SAR, which took the macro from 437 to 361 MOS devices. trim_check runs the calibration and the steps to k-1 and k+1 in one transient through a bench-side wrapper of the SAR (tb/ulliq_trim_check.sv).
      - The datasheet, section Run time, records the CPU time of one calibration and of make test. make accuracy gives the error of each solver setting.
      - Not met.
 

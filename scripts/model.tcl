@@ -147,6 +147,11 @@ xlin   i_n sw model_phase_load
 xlqp   q_p sw model_phase_load
 xlqn   q_n sw model_phase_load
 
+* Plain Newton from zero never converges here, and every operating point
+* ends in gmin stepping, so the failing iterations are skipped (a third of
+* the time, the same rows).
+.option noopiter
+
 .control
 set num_threads=1
 }
