@@ -40,7 +40,7 @@ The plan was reviewed against the specification before design work began, and a 
      - Serious
      - 8 mismatch seeds for the whole circuit, stretch points at tt only in CI, runs start from the operating point with RST_N low and stop 20 ns after DONE, and the CPU time of one tt calibration is measured first. The solver setting and the device count are those of BR9.
      - The datasheet records the CPU time of one tt calibration and the time of make test.
-     - Not met (BR9).
+     - Met in the clean-clone CI run of f1bb91a (BR9).
    * - DR5
      - The filter's amplitude ratio reaches 5.3 dB at 5 GHz slow and 6.6 dB at the stretch band edges, with 70 mV per filter node on the weak side.
      - Moderate
@@ -118,12 +118,12 @@ The plan was reviewed against the specification before design work began, and a 
      - Serious
      - The whole-circuit benches use trapezoidal integration at reltol 1e-3 with abstol 1e-10 and KLU, and a step ceiling of 8 ps up to 5 GHz and 1/32 LO period rounded down to whole picoseconds above (5 ps at 6 GHz). The setting was compared with a 1 ps, reltol 1e-5 reference at eight corner and frequency points (doc/accuracy.md). The tune DAC decoder moved into the SAR, which took the macro from 437 to 361 MOS devices. trim_check runs the calibration and the steps to k-1 and k+1 in one transient through a bench-side wrapper of the SAR (tb/ulliq_trim_check.sv).
      - The datasheet, section Run time, records the CPU time of one calibration and of make test. make accuracy gives the error of each solver setting.
-     - Not met.
+     - Met in the clean-clone CI run of f1bb91a (26.8 minutes, 187 CPU-minutes); an earlier run took 50 minutes, so the margin depends on the machine.
 
 2. Results
 ==========
 
-The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the clean-clone run of .ci/run at commit df0815d (2026-12-23) that the datasheet, section Results, reports. It simulated the whole circuit (signoff/ulliq.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml) from schematics. Block figures are the worst over the corners each row names. Its solver carried abstol 1e-10 and a 1 Tohm node shunt (doc/failures/cosim_time_grid.md).
+The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the clean-clone run of .ci/run at commit f1bb91a (2026-12-23) that the datasheet, section Results, reports. It simulated the whole circuit (signoff/ulliq.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml) from schematics. Block figures are the worst over the corners each row names. Its solver carried abstol 1e-10 and a 1 Tohm node shunt (doc/failures/cosim_time_grid.md), and an 8 ps step ceiling up to 5 GHz. Runs outside CI named below as made before that commit took 6 ps at 5 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -142,10 +142,10 @@ The table below gives the present result of each finding and the run that made i
      - The span is at least 9.07 degrees (fast), the largest step 0.71 degree (slow), with no reversal, so the rows are met. The drawn filter's I/Q error at code 32 and 3.5 GHz is 1.023, 1.018 and 1.055 degrees at tt, slow and fast against 2.0. The full-drive transient sweep of every code is not written and stands in signoff/pending.
      - ppf_span, ppf_step and ppf_reversals, ppf_codes, make test, schematic, small-signal with ideal tap voltages. core_filter_phase, core_phase, signoff run of signoff/core.toml, extracted core, small-signal.
    * - DR4
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU with the adopted solver, against about 900 s with the first build's setting. The clean-clone CI run took 50 minutes of wall time and 363 CPU-minutes on 8 cores against 240 CPU-minutes, with 28 calibration-length runs in the locked rows.
-     - calibrate, tt (the datasheet, section Run time, does not name the netlist of that run). .ci/run under /usr/bin/time.
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 275 s of CPU with the adopted solver, against about 900 s with the first build's setting. The clean-clone CI run took 26.8 minutes of wall time and 187 CPU-minutes on 8 cores against 240 CPU-minutes, with 28 calibration-length runs in the locked rows. The run before it took 50 minutes and 363 CPU-minutes, and CPU times on this machine vary between runs, so the margin is uncertain.
+     - calibrate, tt, signoff sim run alone at commit f1bb91a, extracted core. .ci/run under /usr/bin/time.
    * - DR5
-     - Output imbalance from 140 mVpp with 6.5 dB more on the other limiter is 0.019 dB at 5 GHz and 0.004 dB at 2.4 GHz against 0.3 dB, met. The whole-circuit imbalance after calibration is 0.100 dB at tt, 0.061 dB at slow and 0.235 dB at fast against 0.5 dB. The AM-to-PM between the two limiters (4.4 to 6.5 degrees) was measured on the first build and is not recorded for the present limiter.
+     - Output imbalance from 140 mVpp with 6.5 dB more on the other limiter is 0.019 dB at 5 GHz and 0.004 dB at 2.4 GHz against 0.3 dB, met. The whole-circuit imbalance after calibration is 0.103 dB at tt, 0.062 dB at slow and 0.241 dB at fast against 0.5 dB. The AM-to-PM between the two limiters (4.4 to 6.5 degrees) was measured on the first build and is not recorded for the present limiter.
      - lim_imbalance_5g (tt, slow) and lim_imbalance_2g4 (tt, fast), lim_buf_imbalance, make test, schematic. amplitude_imbalance, calibrate, 0.3 Vpp, make test, extracted core .
    * - DR6
      - The worst clock-to-output delay at 0.5 mV of overdrive is 2.12 ns (slow) over common modes of 0.55 to 0.9 V, with no wrong decision. The comparator offset is at most 1.94 mV sigma against 3.3 mV. All three rows are met.
@@ -157,7 +157,7 @@ The table below gives the present result of each finding and the run that made i
      - The third harmonic of the filter drive at 600 mVpp and 2.4 GHz is 0.75 percent at tt, 1.37 at slow and 0.53 at fast against 3, met. The whole circuit calibrates from 0.6 Vpp at 3.5 GHz, tt, to code 32 with 0.42 degree of error. From 0.6 Vpp at slow and fast, 2.4 and 5.0 GHz, the whole circuit calibrates to 0.42 to 0.69 degree (make full_drive, extracted core, Recorded runs outside CI, section 5).
      - inbuf_hd3, inbuf_harmonics with the filter as load, make test, schematic (corner figures from doc/failures/inbuf_ripple.md). main_function_typical, calibrate, make test, extracted core.
    * - BR1
-     - The ripple modulation of the whole circuit is 0.48 degree at tt and 0.63 at slow against 1.0, met. The least limiter tail drain voltage at slow is 0.202 V at 2.4 GHz and 0.241 V at 5 GHz against 0.25 V, and lo_inbuf's tails keep 0.251 V, so tail_drain is unmet at slow and stands in signoff/pending. The limiters alone give 0.347 degree at tt and 0.484 at slow against 0.3 each, so lim_ripple_pm is unmet and pending. The smaller limiter swing is 0.98 Vpp at fast and 85 C against 0.9, and the compression rows hold (DR5).
+     - The ripple modulation of the whole circuit is 0.48 degree at tt and 0.66 at slow against 1.0, met. The least limiter tail drain voltage at slow is 0.202 V at 2.4 GHz and 0.241 V at 5 GHz against 0.25 V, and lo_inbuf's tails keep 0.251 V, so tail_drain is unmet at slow and stands in signoff/pending. The limiters alone give 0.347 degree at tt and 0.484 at slow against 0.3 each, so lim_ripple_pm is unmet and pending. The smaller limiter swing is 0.98 Vpp at fast and 85 C against 0.9, and the compression rows hold (DR5).
      - supply_ripple, ripple, 5 GHz, 0.3 Vpp, extracted core, make test. tail_drain, cml_tails, 0.6 Vpp, make test, schematic (doc/failures/lim_buf_headroom.md, doc/failures/inbuf_ripple.md). lim_ripple_pm, lim_buf_ripple, and lim_swing, lim_buf_swing, make test, schematic.
    * - BR2
      - The front end gives 0.242 degree at tt and 0.195 at slow against its 0.2 share, so frontend_ripple_pm is unmet at tt and pending. The driven inputs carry 28 mVpp of common-mode ripple. In a test run of a buffer variant with TUNE_I driven by an ideal copy of that common mode, I fell from 0.23 to 0.06 degree at tt, which puts this path at about 0.15 degree on I. The split of the whole-circuit figure into I and Q is not recorded for the present build.
@@ -169,10 +169,10 @@ The table below gives the present result of each finding and the run that made i
      - The largest excursion of VBN while DET_EN switches is 0.009 mV against 1 mV, met. VBN_DET with DET_EN low is at most 5.3 uV (fast) against 0.01 V. The drift of doc/failures/detector_drift.md was measured on the first build, and no measurement since the change is recorded.
      - bias_vbn_kick, bias_gen_switch, and bias_detector_off, bias_gen_op, make test, schematic.
    * - BR5
-     - The smaller output swing at 5 GHz from 0.3 Vpp with the reset held is 0.91 Vpp at tt, 0.89 at slow and 0.86 at fast (worst of -40 and 85 C) against 0.8, met. doc/calibration.png shows code 32 from time zero, with the second trial code applied at 71.3 ns, and DONE 160.3 ns after the release.
+     - The smaller output swing at 5 GHz from 0.3 Vpp with the reset held is 0.90 Vpp at tt, 0.88 at slow and 0.85 at fast (worst of -40 and 85 C) against 0.8, met. doc/calibration.png shows code 32 from time zero, with the second trial code applied at 71.3 ns, and DONE 160.3 ns after the release.
      - main_function_swing, swing, make test, extracted core. doc/calibration.png, make plots (calibrate, tt, 3.5 GHz, 0.6 Vpp), extracted core, 2026-12-23.
    * - BR6
-     - The ripple modulation over the new window is 0.48 degree at tt and 0.63 at slow, met (BR1). Without ripple the same window gives 0.038 degree at tt and 0.033 at slow, so the figure is ripple modulation and not settling after DONE.
+     - The ripple modulation over the new window is 0.48 degree at tt and 0.66 at slow, met (BR1). Without ripple the same window gave 0.038 degree at tt and 0.033 at slow (with the 6 ps step at 5 GHz, before commit f1bb91a), so the figure is ripple modulation and not settling after DONE.
      - supply_ripple, ripple, 5 GHz, 0.3 Vpp, extracted core, make test. make ripple_drift, tt and slow, 5 GHz, 0.3 Vpp, extracted core (Recorded runs outside CI, section 3).
    * - BR7
      - No VB50 or VB75 net remains in the schematics, netlists or benches, tune_dac has no AVDD pin, and the comment reads third order. No figure belongs to this finding.
@@ -181,5 +181,5 @@ The table below gives the present result of each finding and the run that made i
      - logic_reset gives 0 unknowns over every sample from 0.1 ns after the power-on edge, met. The planted fault logic_done_unreset was caught by logic_reset with 2058 unknowns.
      - logic_reset, logic bench, and the faults check of signoff/ulliq.toml, make test, Icarus.
    * - BR9
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU against the aim of 300 s, so the aim is not met. In a 24 ns run the tune DAC and its select drivers took 26 of 55 s of CPU, so the DAC is still about half of each calibration. The clean-clone CI run took 363 CPU-minutes against 240, and 50 minutes of wall time against 35. The numerical uncertainty of the adopted setting is 0.08 degree of phase and 0.015 dB of imbalance, and abstol 1e-10 moved no figure of make accuracy by more than 0.006 degree.
-     - calibrate, tt, netlist not named (the datasheet, section Run time). DAC share, tt, extracted core, with the DAC replaced by two fixed sources. .ci/run under /usr/bin/time. make accuracy, front end at code 32, schematic (doc/accuracy.md).
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 275 s of CPU run alone against the aim of 300 s, met in that run. In a 24 ns run the tune DAC and its select drivers took about half the CPU, so the DAC is still about half of each calibration. The clean-clone CI run took 187 CPU-minutes against 240 and 26.8 minutes of wall time against 35, met in that run. An earlier clean-clone run, before the 8 ps step at 5 GHz, took 363 CPU-minutes and 50 minutes, and CPU times on this machine vary between runs by more than the solver settings move them, so the margin is uncertain. The numerical uncertainty of the adopted setting is 0.09 degree of phase and 0.018 dB of imbalance.
+     - calibrate, tt, signoff sim run alone at commit f1bb91a, extracted core. DAC share, tt, extracted core, with the DAC replaced by two fixed sources. .ci/run under /usr/bin/time, commits f1bb91a and df0815d. make accuracy, front end at code 32, schematic (doc/accuracy.md).

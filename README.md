@@ -17,22 +17,22 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit df0815d (2026-12-23, 16:23 to 17:13 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. A dash marks a row that stands at fewer corners.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit f1bb91a (2026-12-23, 20:34 to 21:01 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. A dash marks a row that stands at fewer corners.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.69 | 0.78 | 0.42 | met |
+| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.68 | 0.78 | 0.43 | met |
 | phase_error_mismatch (8 seeds) | at most 3.0 deg | 1.13 | - | - | met |
-| amplitude_imbalance | at most 0.5 dB | 0.100 | 0.061 | 0.235 | met |
-| supply_ripple (5 GHz) | at most 1.0 deg | 0.48 | 0.63 | - | met |
+| amplitude_imbalance | at most 0.5 dB | 0.103 | 0.062 | 0.241 | met |
+| supply_ripple (5 GHz) | at most 1.0 deg | 0.48 | 0.66 | - | met |
 | done_time | at most 200 ns | 160.3 | 160.4 | 160.3 | met |
 | done_bracket | at least 1 | 1 (code 32) | 0 (code 36) | 1 (code 28) | unmet at slow, pending |
-| power (3.5 GHz) | at most 26 mW | 19.96 | - | - | met |
-| detector_gain | at least 5 mV/deg | 6.88 | 7.49 | 5.29 | met |
+| power (3.5 GHz) | at most 26 mW | 19.97 | - | - | met |
+| detector_gain | at least 5 mV/deg | 6.88 | 7.50 | 5.27 | met |
 | detector_offset (16 seeds) | at most 0.7 deg sigma | 0.356 | - | - | met |
-| model_agreement (model against transistors) | at most 1.0 deg | 0.64 | - | - | met |
+| model_agreement (model against transistors) | at most 1.0 deg | 0.63 | - | - | met |
 | main_function_typical (3.5 GHz, 0.6 Vpp) | at most 2.0 deg | 0.42, code 32 | - | - | met |
-| main_function_swing (5 GHz, -40 and 85 C) | at least 0.8 Vpp | 0.91 | 0.89 | 0.86 | met |
+| main_function_swing (5 GHz, -40 and 85 C) | at least 0.8 Vpp | 0.90 | 0.88 | 0.85 | met |
 | logic_bench | 0 failures | 0 | - | - | met (Icarus) |
 | logic_reset | 0 unknowns | 0 | - | - | met (Icarus) |
 | flow_setup_slack | at least 0 ns | 4.62 | - | - | met (stock OpenROAD flow, slow and fast Liberty) |
@@ -116,6 +116,6 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 ## 7. Run time
 
-One calibration at the typical corner, 3.5 GHz and 0.3 Vpp takes about 435 s of CPU with the adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, a 1 Tohm node shunt, KLU, 8 ps steps; doc/accuracy.md), against about 900 s with the first build's setting; the 5 CPU-minute aim is not met. In a 24 ns run of the same deck the tune DAC and its select drivers took 26 of 55 s of CPU (the deck with the DAC replaced by two fixed sources, tt, extracted core), so the DAC is still about half of each calibration.
+One calibration at the typical corner, 3.5 GHz and 0.3 Vpp took 275 s of CPU (code 32, 0.506 degree) with the adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, a 1 Tohm node shunt, KLU, 8 ps steps; doc/accuracy.md), run alone at commit f1bb91a with the core as its extracted layout (`signoff sim`, /usr/bin/time), which meets the aim of 5 CPU-minutes. The first build's setting (gear, reltol 1e-4, 4 ps) took about 900 s for the same calibration, and an earlier session measured 435 s for the adopted setting. CPU times on this machine vary from run to run by more than the solver settings do: a 24 ns run of the same deck took between 30 and 43 s of CPU in runs made the same afternoon. In such a run the tune DAC and its select drivers took about half the CPU (the deck with the DAC replaced by two fixed sources, tt, extracted core), and the extracted core about a fifth more than its schematic.
 
-The clean-clone run of .ci/run at commit df0815d took 50 minutes of wall time and 363 CPU-minutes on 8 cores (/usr/bin/time around .ci/run, with an empty HOME; a calibration of `make plots` ran beside it for about its first ten minutes). That misses the project's budget of 240 CPU-minutes (30 minutes on 8 cores) and the 35 minutes and 280 CPU-minutes allowed for this stage. The CI run before it, of commit 3318753, took 2733 s. The locked rows hold 28 calibration-length runs. By the run folders' times, calibrate took 55 % of the simulation time, trim_check and model 8 % each, ripple 7 %, detector and offset 5 % each and every block bench together under 10 %. signoff starts the runs in the order of the locked rows, so the model calibrations and the 6 GHz point run last, and the last four minutes use one or two cores.
+The clean-clone run of .ci/run at commit f1bb91a took 26.8 minutes of wall time and 187 CPU-minutes on 8 cores (/usr/bin/time around .ci/run, with an empty HOME, nothing else running), within the 35 minutes and 280 CPU-minutes allowed for this stage and within the project's budget of 240 CPU-minutes (30 minutes on 8 cores). The run of commit df0815d before it took 50 minutes and 363 CPU-minutes. Between the two the 5 GHz runs lost a quarter of their time points (8 ps in place of 6 ps) and the model's filter deck a third of its time, which accounts for about 15 CPU-minutes; the rest of the difference lies in the machine, whose speed varies as stated above, so the margin on the budget is uncertain. The locked rows hold 28 calibration-length runs. By the run folders' times in the f1bb91a run, calibrate took 62 % of the whole-circuit simulation time, model 10 %, trim_check 9 %, ripple and detector 6 % each, offset 5 % and swing 2 %, and signoff/blocks.toml 574 s of wall time on two workers. signoff starts the runs in the order of the locked rows, so the 6 GHz calibration of the stretch row starts last, 19 minutes in, and its 7 minutes are the run's tail.

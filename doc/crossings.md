@@ -14,7 +14,7 @@ The corners of the sign-off configurations pair slow transistors with a low supp
 | avdd_low | tt | 1.08 V | 27 C | typ | 1.32 V |
 | dvdd_low | tt | 1.32 V | 27 C | typ | 1.08 V |
 
-All figures below come from one `make crossings` run on 2026-12-23, from schematic netlists. The swing bench includes the whole-circuit solver setting as it was before the 1 Tohm node shunt was added (doc/accuracy.md). ppf_codes, tune_dac_op and tune_dac_settle were run again after the script kept the rows' reasons, and the swing bench after it passed the bench's LO frequency and level; the tables hold those runs. Rows that stand at named corners in CI (lim_imbalance, the ripple shares, det_gain) are printed here at every crossing for information.
+All figures below come from one `make crossings` run on 2026-12-23, from schematic netlists. The swing bench includes the whole-circuit solver setting as it was before the 1 Tohm node shunt was added and before the step at 5 GHz went from 6 to 8 ps (doc/accuracy.md). ppf_codes, tune_dac_op and tune_dac_settle were run again after the script kept the rows' reasons, and the swing bench after it passed the bench's LO frequency and level; the tables hold those runs. Rows that stand at named corners in CI (lim_imbalance, the ripple shares, det_gain) are printed here at every crossing for information.
 
 ## 2. Results
 

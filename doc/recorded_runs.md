@@ -19,9 +19,9 @@ The first three decisions (trial codes 32, 16 and 8) saw only the detector offse
 
 ## 3. Ripple bench without ripple
 
-`make ripple_drift` runs the ripple deck at 5 GHz and 0.3 Vpp with the 100 MHz ripple on AVDD set to zero, at the typical and slow corners. What it prints is the phase movement of I and Q over the same window after DONE (two ripple periods from 10 ns after DONE) that the supply_ripple row judges, so it is the settling drift alone. The runs below were made with the core as its extracted layout and the other blocks from their schematics, on 2026-12-23.
+`make ripple_drift` runs the ripple deck at 5 GHz and 0.3 Vpp with the 100 MHz ripple on AVDD set to zero, at the typical and slow corners. What it prints is the phase movement of I and Q over the same window after DONE (two ripple periods from 10 ns after DONE) that the supply_ripple row judges, so it is the settling drift alone. The runs below were made with the core as its extracted layout and the other blocks from their schematics, on 2026-12-23, with the 6 ps step that the solver then took at 5 GHz. The last column is the supply_ripple figure of the CI run of commit df0815d at that step; the CI run of f1bb91a, at 8 ps, gave 0.48 and 0.66.
 
-| Corner | pm_deg | pm_i_deg | pm_q_deg | With 30 mVpp ripple (make test) |
+| Corner | pm_deg | pm_i_deg | pm_q_deg | With 30 mVpp ripple (make test, df0815d) |
 |---|---|---|---|---|
 | tt | 0.038 | 0.038 | 0.025 | 0.48 |
 | slow | 0.033 | 0.033 | 0.029 | 0.63 |
@@ -43,7 +43,7 @@ Every point is within 1.0 degree. I moves more than Q at both frequencies, as at
 
 ## 5. Calibrations from the largest input at the band edges
 
-`make full_drive` calibrates the whole circuit from 0.6 Vpp at 2.4 and 5.0 GHz at the slow and fast corners, with the core as its extracted layout and the other blocks from their schematics (2026-12-23). The slow 5 GHz run stopped at 100 ns with "timestep too small" before the node shunt was added to the solver (doc/failures/cosim_time_grid.md, section 4), and its row comes from a `signoff sim` run with the shunt. The other three rows come from the make full_drive run, without it.
+`make full_drive` calibrates the whole circuit from 0.6 Vpp at 2.4 and 5.0 GHz at the slow and fast corners, with the core as its extracted layout and the other blocks from their schematics (2026-12-23, the 5 GHz runs with the 6 ps step that the solver took there before commit f1bb91a). The slow 5 GHz run stopped at 100 ns with "timestep too small" before the node shunt was added to the solver (doc/failures/cosim_time_grid.md, section 4), and its row comes from a `signoff sim` run with the shunt. The other three rows come from the make full_drive run, without it.
 
 | Corner | LO | Code | Phase error | Imbalance | Smaller swing | DONE after release |
 |---|---|---|---|---|---|---|
