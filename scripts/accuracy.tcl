@@ -111,11 +111,15 @@ proc variant {deck folder method reltol ceiling extra} {
     close $handle
     set options ".option method=$method reltol=$reltol $extra"
     set transient ".tran $ceiling $::stop 0 $ceiling"
+    # signoff may hand over the solver include or its text in line
     set count [regsub -line {^\.include \S*solver\.spice$} $text [string map {& \\& \\ \\\\} $options] text]
+    if {$count == 0} {
+        set count [regsub -line {^\.option method=\S+ .*$} $text [string map {& \\& \\ \\\\} $options] text]
+    }
     incr count [regsub -line {^\.tran .*$} $text [string map {& \\& \\ \\\\} $transient] text]
     incr count [regsub -line {^run$} $text "run\nlet points = length(time)\necho \"points = \$\\&points\"" text]
     if {$count != 3} {
-        error "deck $deck lacks its solver include, .tran or run line"
+        error "deck $deck lacks its solver include or options, .tran or run line"
     }
     file mkdir $folder
     file copy -force [file join [file dirname $deck] cells.spice] $folder

@@ -17,29 +17,29 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit f1bb91a (2026-12-23, 20:34 to 21:01 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. A dash marks a row that stands at fewer corners.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit f1bb91a (2026-12-23, 20:34 to 21:01 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.68 | 0.78 | 0.43 | met |
-| phase_error_mismatch (8 seeds) | at most 3.0 deg | 1.13 | - | - | met |
-| amplitude_imbalance | at most 0.5 dB | 0.103 | 0.062 | 0.241 | met |
-| supply_ripple (5 GHz) | at most 1.0 deg | 0.48 | 0.66 | - | met |
-| done_time | at most 200 ns | 160.3 | 160.4 | 160.3 | met |
-| done_bracket | at least 1 | 1 (code 32) | 0 (code 36) | 1 (code 28) | unmet at slow, pending |
-| power (3.5 GHz) | at most 26 mW | 19.97 | - | - | met |
-| detector_gain | at least 5 mV/deg | 6.88 | 7.50 | 5.27 | met |
-| detector_offset (16 seeds) | at most 0.7 deg sigma | 0.356 | - | - | met |
-| model_agreement (model against transistors) | at most 1.0 deg | 0.63 | - | - | met |
-| main_function_typical (3.5 GHz, 0.6 Vpp) | at most 2.0 deg | 0.42, code 32 | - | - | met |
-| main_function_swing (5 GHz, -40 and 85 C) | at least 0.8 Vpp | 0.90 | 0.88 | 0.85 | met |
-| logic_bench | 0 failures | 0 | - | - | met (Icarus) |
-| logic_reset | 0 unknowns | 0 | - | - | met (Icarus) |
-| flow_setup_slack | at least 0 ns | 4.62 | - | - | met (stock OpenROAD flow, slow and fast Liberty) |
-| flow_hold_slack | at least 0 ns | 0.096 | - | - | met |
-| flow_violations | 0 | 0 | - | - | met |
-| wideband_phase_error (stretch, 2.0 and 6.0 GHz) | at most 2.0 deg | 0.41 | - | - | met |
-| image_rejection (stretch) | at least 32 dB | not measured | - | - | model run over mismatch not written |
+| Row | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.68 | 0.78 | 0.43 | extracted core | met |
+| phase_error_mismatch (8 seeds) | at most 3.0 deg | 1.13 | - | - | extracted core | met |
+| amplitude_imbalance | at most 0.5 dB | 0.103 | 0.062 | 0.241 | extracted core | met |
+| supply_ripple (5 GHz) | at most 1.0 deg | 0.48 | 0.66 | - | extracted core | met |
+| done_time | at most 200 ns | 160.3 | 160.4 | 160.3 | extracted core | met |
+| done_bracket | at least 1 | 1 (code 32) | 0 (code 36) | 1 (code 28) | extracted core | unmet at slow, pending |
+| power (3.5 GHz) | at most 26 mW | 19.97 | - | - | extracted core | met |
+| detector_gain | at least 5 mV/deg | 6.88 | 7.50 | 5.27 | extracted core | met |
+| detector_offset (16 seeds) | at most 0.7 deg sigma | 0.356 | - | - | schematic (the bench holds the Gilbert and low-pass schematics) | met |
+| model_agreement (model against transistors) | at most 1.0 deg | 0.63 | - | - | model, against the extracted core | met |
+| main_function_typical (3.5 GHz, 0.6 Vpp) | at most 2.0 deg | 0.42, code 32 | - | - | extracted core | met |
+| main_function_swing (5 GHz, -40 and 85 C) | at least 0.8 Vpp | 0.90 | 0.88 | 0.85 | extracted core | met |
+| logic_bench | 0 failures | 0 | - | - | RTL in Icarus | met (Icarus) |
+| logic_reset | 0 unknowns | 0 | - | - | RTL in Icarus | met (Icarus) |
+| flow_setup_slack | at least 0 ns | 4.62 | - | - | routed SAR | met (stock OpenROAD flow, slow and fast Liberty) |
+| flow_hold_slack | at least 0 ns | 0.096 | - | - | routed SAR | met |
+| flow_violations | 0 | 0 | - | - | routed SAR | met |
+| wideband_phase_error (stretch, 2.0 and 6.0 GHz) | at most 2.0 deg | 0.41 | - | - | extracted core | met |
+| image_rejection (stretch) | at least 32 dB | not measured | - | - | - | model run over mismatch not written |
 
 The block rows of the project's own configuration, signoff/blocks.toml, come from the same CI run, all from schematic netlists; the table gives the worst figure over the corners each row names.
 
