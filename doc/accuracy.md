@@ -27,6 +27,13 @@ The table below gives each setting's phase offset and imbalance error against th
 
 Gear at reltol 1e-3 and a 10 ps ceiling lost 0.6 to 1.2 degrees at 5 and 6 GHz. A fixed number of steps per LO period is not enough at the low end of the band: at 2.4 GHz the limiter outputs have nearly square edges, and 1/32 of the period (13 ps) left 0.17 to 0.22 degree there. Truncation-error control with trtol 1 and a 20 ps ceiling was as accurate as the adopted setting but took 1.5 to 1.9 times its points, and with reltol 1e-3 and a 12 ps ceiling it missed by up to 0.17 degree.
 
+The 8 ps step at 5 GHz was checked again on the extracted core, because the table above was made on the schematic and shows no imbalance for tt and slow in its 8 ps column. scripts/accuracy.tcl, restricted to tt and slow at 5 GHz and to the settings reference_trap, rshunt_8p and rshunt_6p, gave the figures below (extracted core, code 32, 2026-12-23). Both steps stay within 0.1 degree and 0.02 dB of the reference.
+
+| Corner | Reference offset (deg), imbalance (dB) | rshunt_8p | rshunt_6p |
+|---|---|---|---|
+| tt 5.0 | 3.311, 0.1008 | -0.022 deg, +0.005 dB | -0.011 deg, +0.002 dB |
+| slow 5.0 | 6.538, 0.0568 | -0.062 deg, +0.001 dB | -0.029 deg, +0.001 dB |
+
 ## 4. Uncertainty and cost
 
 The numerical uncertainty of the adopted setting is 0.09 degree of phase and 0.018 dB of imbalance: the worst of the table (0.083 degree at slow 5 GHz, 0.016 dB at fast 5 GHz) plus the 0.006 degree and 0.002 dB by which abstol moved any point. The 5 ps point at 6 GHz was run after the rounding was adopted (`make accuracy`, setting trap_1e-3_5p). The adopted setting also carries abstol 1e-10 (doc/failures/cosim_time_grid.md); the settings abstol_8p, abstol_6p and abstol_5p of `make accuracy` gave phase offsets within 0.006 degree and imbalances within 0.002 dB of the same settings without it at every point. It also carries a 1 Tohm shunt on every node (rshunt 1e12), added after a further stop at slow, 5 GHz and 0.6 Vpp; the settings rshunt_8p, rshunt_6p and rshunt_5p gave the same phase offsets as abstol_8p, abstol_6p and abstol_5p within 0.0001 degree, and the same imbalances, at all eight points (`make accuracy`, 2026-12-23). The smallest margin of a phase row is well over 1 degree and of the imbalance row about 0.3 dB on the schematic, so both exceed it. A SAR decision taken where the detected error lies within that uncertainty of zero can still move the final code by one between settings; such a move is within the quantisation budget.
