@@ -2,7 +2,7 @@
 
 ## 1. Adopted setting
 
-Every whole-circuit bench includes benches/solver.spice: trapezoidal integration, reltol 1e-3, abstol 1e-10, a 1 Tohm shunt on every node, KLU, and a step ceiling of 8 ps up to 5 GHz, and above 5 GHz 1/32 of the LO period rounded down to whole picoseconds (5 ps at 6 GHz). Until 2026-12-23 the 1/32-period rule applied from 3.9 GHz, which gave 6 ps at 5 GHz; the 8 ps column of the table below already met both bounds at 5 GHz at every corner, so the cheaper step was adopted there and the 5 GHz runs lost a quarter of their time points. The rounding keeps the time points on the picosecond ticks of the SAR in Icarus; with 6.25 ps the slow 5 GHz calibration stopped with "timestep too small" (doc/failures/cosim_time_grid.md). The first build used gear, reltol 1e-4 and a 4 ps ceiling everywhere, which costs about twice the time points.
+Every whole-circuit bench includes benches/solver.spice: trapezoidal integration, reltol 1e-3, abstol 1e-10, a 1 Tohm shunt on every node, KLU, and a step ceiling of 8 ps up to 5 GHz, and above 5 GHz 1/32 of the LO period rounded down to whole picoseconds (5 ps at 6 GHz). Until 2026-12-23 the 1/32-period rule applied from 3.9 GHz, which gave 6 ps at 5 GHz; the 8 ps column of the table below met the phase bound at 5 GHz at every corner and the imbalance bound at fast, and the check on the extracted core at the end of section 3 gives the imbalance at tt and slow, so the cheaper step was adopted there and the 5 GHz runs lost a quarter of their time points. The rounding keeps the time points on the picosecond ticks of the SAR in Icarus; with 6.25 ps the slow 5 GHz calibration stopped with "timestep too small" (doc/failures/cosim_time_grid.md). The first build used gear, reltol 1e-4 and a 4 ps ceiling everywhere, which costs about twice the time points.
 
 In every run below the ceiling, not the truncation error, set each step: the number of time points equals the run length over the ceiling. CPU time is therefore proportional to the ceiling's inverse, and reltol changes the result and the cost very little.
 
