@@ -58,6 +58,17 @@ proc model::bench_body {bench} {
     return [list [lindex $lines 0] [join $body \n]]
 }
 
+# Icarus under d_cosim loads no binary whose path holds a dot in a folder name
+# (the run folders do, and so may the clone), so the SAR binary is copied
+# into the run folder and named relative to it
+proc model::local_cosim {body} {
+    set binary {$ROOT/build/ulliq_sar.vvp}
+    if {[string first $binary $body] < 0} {
+        error "no SAR binary $binary in the calibration deck"
+    }
+    return [string map [list $binary ./sar_cosim] $body]
+}
+
 proc model::start {name} {
     set directory [model::setting SIGNOFF_DIR]
     set deck [file join $directory $name.sp]
@@ -570,7 +581,8 @@ proc model::main {} {
 
     # transistor calibration, in the background while the blocks run
     lassign [model::bench_body calibrate] title body
-    model::write_deck calibration.sp "$title (model)" $body $parameters
+    file copy -force [file join $model::root build ulliq_sar.vvp] sar_cosim
+    model::write_deck calibration.sp "$title (model)" [model::local_cosim $body] $parameters
     set calibration [model::start calibration]
 
     # The calibration would run on for minutes after a failed block run, so it

@@ -14,6 +14,23 @@ customMatch near {apply {{expected actual} {
 set pi [expr {acos(-1.0)}]
 
 # ------------------------------------------------------------------------------
+# SAR binary of the transistor calibration
+# ------------------------------------------------------------------------------
+
+test cosim-local {the SAR binary is named relative to the run folder} -body {
+    model::local_cosim {.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/ulliq_sar.vvp"]}
+} -result {.model sar d_cosim simulation="ivlng" sim_args=["./sar_cosim"]}
+
+test cosim-local-calibrate {the calibrate bench names the binary that is copied} -body {
+    lassign [model::bench_body calibrate] title body
+    string first ./sar_cosim [model::local_cosim $body]
+} -match regexp -result {^[1-9][0-9]*$}
+
+test cosim-local-missing {a deck without the SAR binary fails} -body {
+    model::local_cosim {.model sar d_cosim simulation="ivlng" sim_args=["other.vvp"]}
+} -returnCodes error -match glob -result {no SAR binary*}
+
+# ------------------------------------------------------------------------------
 # Filter
 # ------------------------------------------------------------------------------
 
