@@ -40,7 +40,7 @@ The plan was reviewed against the specification before design work began, and a 
      - Serious
      - 8 mismatch seeds for the whole circuit, stretch points at tt only in CI, runs start from the operating point with RST_N low and stop 20 ns after DONE, and the CPU time of one tt calibration is measured first. The solver setting and the device count are those of BR9.
      - The datasheet records the CPU time of one tt calibration and the time of make test.
-     - Met in the clean-clone CI run of f1bb91a (BR9).
+     - Met in the clean-clone CI runs of f1bb91a and bf9b9af (BR9).
    * - DR5
      - The filter's amplitude ratio reaches 5.3 dB at 5 GHz slow and 6.6 dB at the stretch band edges, with 70 mV per filter node on the weak side.
      - Moderate
@@ -118,12 +118,12 @@ The plan was reviewed against the specification before design work began, and a 
      - Serious
      - The whole-circuit benches use trapezoidal integration at reltol 1e-3 with abstol 1e-10 and KLU, and a step ceiling of 8 ps up to 5 GHz and 1/32 LO period rounded down to whole picoseconds above (5 ps at 6 GHz). The setting was compared with a 1 ps, reltol 1e-5 reference at eight corner and frequency points (doc/accuracy.md). The tune DAC decoder moved into the SAR, which took the macro from 437 to 361 MOS devices. trim_check runs the calibration and the steps to k-1 and k+1 in one transient through a bench-side wrapper of the SAR (tb/ulliq_trim_check.sv).
      - The datasheet, section Run time, records the CPU time of one calibration and of make test. make accuracy gives the error of each solver setting.
-     - Met in the clean-clone CI run of f1bb91a (26.8 minutes, 187 CPU-minutes); an earlier run took 50 minutes, so the margin depends on the machine.
+     - Met in the clean-clone CI runs of f1bb91a and bf9b9af (26.8 and 23.3 minutes, 187 and 164 CPU-minutes); an earlier run took 50 minutes, so the margin depends on the machine.
 
 2. Results
 ==========
 
-The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the clean-clone run of .ci/run at commit f1bb91a (2026-12-23) that the datasheet, section Results, reports. It simulated the whole circuit (signoff/ulliq.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml) from schematics. Block figures are the worst over the corners each row names. Its solver carried abstol 1e-10 and a 1 Tohm node shunt (doc/failures/cosim_time_grid.md), and an 8 ps step ceiling up to 5 GHz. Runs outside CI named below as made before that commit took 6 ps at 5 GHz.
+The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the clean-clone run of .ci/run at commit bf9b9af (2026-12-23), which gave every figure of the run of f1bb91a that the datasheet, section Results, reports. It simulated the whole circuit (signoff/ulliq.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml) from schematics. Block figures are the worst over the corners each row names. Its solver carried abstol 1e-10 and a 1 Tohm node shunt (doc/failures/cosim_time_grid.md), and an 8 ps step ceiling up to 5 GHz. Runs outside CI named below as made before that commit took 6 ps at 5 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ The table below gives the present result of each finding and the run that made i
      - The span is at least 9.07 degrees (fast), the largest step 0.71 degree (slow), with no reversal, so the rows are met. The drawn filter's I/Q error at code 32 and 3.5 GHz is 1.023, 1.018 and 1.055 degrees at tt, slow and fast against 2.0. The full-drive transient sweep of every code is not written and stands in signoff/pending.
      - ppf_span, ppf_step and ppf_reversals, ppf_codes, make test, schematic, small-signal with ideal tap voltages. core_filter_phase, core_phase, signoff run of signoff/core.toml, extracted core, small-signal.
    * - DR4
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 275 s of CPU with the adopted solver, against about 900 s with the first build's setting. The clean-clone CI run took 26.8 minutes of wall time and 187 CPU-minutes on 8 cores against 240 CPU-minutes, with 28 calibration-length runs in the locked rows. The run before it took 50 minutes and 363 CPU-minutes, and CPU times on this machine vary between runs, so the margin is uncertain.
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 275 s of CPU with the adopted solver, against about 900 s with the first build's setting. The clean-clone CI run of bf9b9af took 23.3 minutes of wall time and 164 CPU-minutes on 8 cores (f1bb91a: 26.8 minutes, 187 CPU-minutes) against 240 CPU-minutes, with 28 calibration-length runs in the locked rows. The run before it took 50 minutes and 363 CPU-minutes, and CPU times on this machine vary between runs, so the margin is uncertain.
      - calibrate, tt, signoff sim run alone at commit f1bb91a, extracted core. .ci/run under /usr/bin/time.
    * - DR5
      - Output imbalance from 140 mVpp with 6.5 dB more on the other limiter is 0.019 dB at 5 GHz and 0.004 dB at 2.4 GHz against 0.3 dB, met. The whole-circuit imbalance after calibration is 0.103 dB at tt, 0.062 dB at slow and 0.241 dB at fast against 0.5 dB. The AM-to-PM between the two limiters (4.4 to 6.5 degrees) was measured on the first build and is not recorded for the present limiter.
@@ -181,5 +181,5 @@ The table below gives the present result of each finding and the run that made i
      - logic_reset gives 0 unknowns over every sample from 0.1 ns after the power-on edge, met. The planted fault logic_done_unreset was caught by logic_reset with 2058 unknowns.
      - logic_reset, logic bench, and the faults check of signoff/ulliq.toml, make test, Icarus.
    * - BR9
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 275 s of CPU run alone against the aim of 300 s, met in that run. In a 24 ns run the tune DAC and its select drivers took about half the CPU, so the DAC is still about half of each calibration. The clean-clone CI run took 187 CPU-minutes against 240 and 26.8 minutes of wall time against 35, met in that run. An earlier clean-clone run, before the 8 ps step at 5 GHz, took 363 CPU-minutes and 50 minutes, and CPU times on this machine vary between runs by more than the solver settings move them, so the margin is uncertain. The numerical uncertainty of the adopted setting is 0.09 degree of phase and 0.018 dB of imbalance.
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 275 s of CPU run alone against the aim of 300 s, met in that run. In a 24 ns run the tune DAC and its select drivers took about half the CPU, so the DAC is still about half of each calibration. The clean-clone CI runs of f1bb91a and bf9b9af took 187 and 164 CPU-minutes against 240 and 26.8 and 23.3 minutes of wall time against 35, met in both. An earlier clean-clone run, before the 8 ps step at 5 GHz, took 363 CPU-minutes and 50 minutes, and CPU times on this machine vary between runs by more than the solver settings move them, so the margin is uncertain. The numerical uncertainty of the adopted setting is 0.09 degree of phase and 0.018 dB of imbalance.
      - calibrate, tt, signoff sim run alone at commit f1bb91a, extracted core. DAC share, tt, extracted core, with the DAC replaced by two fixed sources. .ci/run under /usr/bin/time, commits f1bb91a and df0815d. make accuracy, front end at code 32, schematic (doc/accuracy.md).

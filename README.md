@@ -17,7 +17,7 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit f1bb91a (2026-12-23, 20:34 to 21:01 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit bf9b9af (2026-12-23, 22:28 to 22:51 UTC; the run of f1bb91a at 20:34 gave every figure the same), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -118,4 +118,4 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 One calibration at the typical corner, 3.5 GHz and 0.3 Vpp took 275 s of CPU (code 32, 0.506 degree) with the adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, a 1 Tohm node shunt, KLU, 8 ps steps; doc/accuracy.md), run alone at commit f1bb91a with the core as its extracted layout (`signoff sim`, /usr/bin/time), which meets the aim of 5 CPU-minutes. The first build's setting (gear, reltol 1e-4, 4 ps) took about 900 s for the same calibration, and an earlier run of the adopted setting took about 435 s. CPU times on this machine vary from run to run by more than the solver settings do: a 24 ns run of the same deck took between 30 and 43 s of CPU in runs made on 2026-12-23. In such a run the tune DAC and its select drivers took about half the CPU (the deck with the DAC replaced by two fixed sources, tt, extracted core), and the extracted core about a fifth more than its schematic.
 
-The clean-clone run of .ci/run at commit f1bb91a took 26.8 minutes of wall time and 187 CPU-minutes on 8 cores (/usr/bin/time around .ci/run, with an empty HOME, nothing else running), within the 35 minutes and 280 CPU-minutes allowed for this stage and within the project's budget of 240 CPU-minutes (30 minutes on 8 cores). The run of commit df0815d before it took 50 minutes and 363 CPU-minutes. Between the two the 5 GHz runs lost a quarter of their time points (8 ps in place of 6 ps) and the model's filter deck a third of its time, which accounts for about 15 CPU-minutes; the rest of the difference lies in the machine, whose speed varies as stated above, so the margin on the budget is uncertain. The locked rows hold 28 calibration-length runs. By the run folders' times in the f1bb91a run, calibrate took 62 % of the whole-circuit simulation time, model 10 %, trim_check 9 %, ripple and detector 6 % each, offset 5 % and swing 2 %, and signoff/blocks.toml 574 s of wall time on two workers. signoff starts the runs in the order of the locked rows, so the 6 GHz calibration of the stretch row starts last, 19 minutes in, and its 7 minutes are the run's tail.
+The clean-clone run of .ci/run at commit bf9b9af, in a folder made by mktemp, took 23.3 minutes of wall time and 164 CPU-minutes on 8 cores (bash's time around .ci/run, nothing else running), within the project's budget of 240 CPU-minutes (30 minutes on 8 cores) and the 35 minutes and 280 CPU-minutes allowed for this stage. The run of f1bb91a took 26.8 minutes and 187 CPU-minutes (/usr/bin/time, empty HOME), and the run of commit df0815d before them 50 minutes and 363 CPU-minutes. Between the two the 5 GHz runs lost a quarter of their time points (8 ps in place of 6 ps) and the model's filter deck a third of its time, which accounts for about 15 CPU-minutes; the rest of the difference lies in the machine, whose speed varies as stated above, so the margin on the budget is uncertain. The locked rows hold 28 calibration-length runs. By the run folders' times in the f1bb91a run (the shares of the bf9b9af run were not computed), calibrate took 62 % of the whole-circuit simulation time, model 10 %, trim_check 9 %, ripple and detector 6 % each, offset 5 % and swing 2 %, and signoff/blocks.toml 574 s of wall time on two workers. signoff starts the runs in the order of the locked rows, so the 6 GHz calibration of the stretch row starts last, 19 minutes in, and its 7 minutes are the run's tail.
