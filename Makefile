@@ -10,7 +10,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout test tcltest signoff calibrate clock_shift late_lo ripple_drift ripple_band full_drive accuracy crossings plots clean
+.PHONY: all netlists rtl layout test tcltest signoff calibrate clock_shift late_lo ripple_drift ripple_band full_drive accuracy crossings bracket_sweep plots clean
 
 all: netlists rtl layout
 
@@ -118,6 +118,11 @@ accuracy: all
 # block benches and the swing at the crossings of the operating ranges
 crossings: all
 	JOBS=$(JOBS) tclsh scripts/crossings.tcl
+
+# trim_check at slow over 3.40 to 3.65 GHz, which moves the crossing by about
+# 0.05 code a point; BRACKET_FLO picks points in place of the 42
+bracket_sweep: all
+	JOBS=$(JOBS) tclsh scripts/bracket_sweep.tcl build/bracket_sweep $(BRACKET_FLO)
 
 # datasheet plots, committed under doc/
 plots: all

@@ -13,7 +13,7 @@ calibrate: whole-circuit trim after reset release
 vavdd  avdd_s 0 {vdd}
 ravdd  avdd_s avdd 0.1
 
-.tran {ceiling} 192n 0 {ceiling}
+.tran {ceiling} 212n 0 {ceiling}
 
 .control
 set num_threads=1

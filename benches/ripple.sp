@@ -15,7 +15,7 @@ ripple: output phase modulation from AVDD ripple
 vavdd  avdd_s 0 pulse({vdd - ripple / 2} {vdd + ripple / 2} 0 1n 1n 4n 10n)
 ravdd  avdd_s avdd 0.1
 
-.tran {ceiling} 203n 0 {ceiling}
+.tran {ceiling} 223n 0 {ceiling}
 
 .control
 set num_threads=1

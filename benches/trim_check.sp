@@ -16,7 +16,7 @@ trim_check: calibration, then steps to codes k-1 and k+1
 vavdd  avdd_s 0 {vdd}
 ravdd  avdd_s avdd 0.1
 
-.tran {ceiling} 212n 0 {ceiling}
+.tran {ceiling} 232n 0 {ceiling}
 
 .control
 set num_threads=1

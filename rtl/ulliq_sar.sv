@@ -28,24 +28,41 @@ module ulliq_sar (
     end
   end
 
-  // Binary search, MSB first
+  // Binary search, MSB first, then a check of k+1
   // The comparator strobes on the rising edge; its latched decision is taken
   // on the next falling edge, which also applies the next trial code.
   // cmp high means the detected error is not negative, so the trial bit clears.
+  // The sixth capture applies k+1 rather than k, and the seventh keeps it only
+  // on a decision to keep. k+1 is the last code the search cleared, so a last
+  // decision taken in the settling of the step down from it is taken again
+  // without a step. With k = 63 there is nothing above to check (top).
   logic [5:0] trial;
+  logic       top;
+  logic [5:0] kept;
   logic [5:0] next_code;
 
-  assign next_code = (cmp ? (code & ~trial) : code) | (trial >> 1);
+  assign kept = cmp ? (code & ~trial) : code;
+
+  always_comb begin
+    if (trial == 6'd0)
+      next_code = (cmp && !top) ? code - 6'd1 : code;
+    else if (trial == 6'd1)
+      next_code = (kept == 6'd63) ? kept : kept + 6'd1;
+    else
+      next_code = kept | (trial >> 1);
+  end
 
   always_ff @(negedge clk or negedge sync_n) begin
     if (!sync_n) begin
       code  <= 6'b100000;
       trial <= 6'b100000;
+      top   <= 1'b0;
       done  <= 1'b0;
     end else if (!done) begin
       code  <= next_code;
       trial <= trial >> 1;
-      done  <= trial[0];
+      top   <= trial == 6'd1 && kept == 6'd63;
+      done  <= trial == 6'd0;
     end
   end
 

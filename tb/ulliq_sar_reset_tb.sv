@@ -97,7 +97,7 @@ module ulliq_sar_reset_tb;
     @(negedge clk);
     #1.0;
     rst_n = 1'b1;
-    sample_for("search after power-up", 200.0);
+    sample_for("search after power-up", 220.0);
 
     // Reset pulse between clock edges
     @(posedge clk);
@@ -109,7 +109,7 @@ module ulliq_sar_reset_tb;
     @(negedge clk);
     #7.0;
     rst_n = 1'b1;
-    sample_for("search after reset pulse", 200.0);
+    sample_for("search after reset pulse", 220.0);
 
     // Reset pulse mid-search
     @(negedge clk);
@@ -121,7 +121,7 @@ module ulliq_sar_reset_tb;
     @(negedge clk);
     #0.001;
     rst_n = 1'b1;
-    sample_for("search after mid-search reset", 200.0);
+    sample_for("search after mid-search reset", 220.0);
 
     // Reset pulse with CLK stopped
     @(posedge clk);
@@ -136,7 +136,7 @@ module ulliq_sar_reset_tb;
     @(negedge clk);
     #1.0;
     rst_n = 1'b1;
-    sample_for("search after stopped-clock reset", 200.0);
+    sample_for("search after stopped-clock reset", 220.0);
 
     $display("samples = %0d", samples);
     $display("reset_unknowns = %0d", unknowns);

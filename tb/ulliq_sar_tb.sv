@@ -6,8 +6,8 @@
 module ulliq_sar_tb;
 
   localparam real CLOCK_PERIOD  = 20.0;
-  localparam real DONE_LATEST   = 160.0;
-  localparam real DONE_EARLIEST = 140.0;
+  localparam real DONE_LATEST   = 180.0;
+  localparam real DONE_EARLIEST = 160.0;
   localparam real DONE_TIMEOUT  = 400.0;
   localparam int  HOLD_CYCLES   = 12;
 
@@ -27,6 +27,9 @@ module ulliq_sar_tb;
   logic       done;
   logic       det_en;
 
+  // Decision inverted at one capture, counted from 1; 0 inverts none
+  int  wrong_capture = 0;
+
   int  checks      = 0;
   int  failures    = 0;
   int  runs        = 0;
@@ -35,8 +38,22 @@ module ulliq_sar_tb;
   // Clock, first falling edge at 10 ns
   always #(CLOCK_PERIOD / 2.0) clk = ~clk;
 
+  // Falling edges of CLK since the release of RST_N
+  // The first two clock the synchroniser, so capture n takes the decision
+  // present while the count reads n + 1.
+  int edges = 0;
+
+  always @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      edges <= 0;
+    else
+      edges <= edges + 1;
+
   // Device and loop
-  assign cmp = cmp_override ? cmp_forced : cmp_model;
+  logic inverted;
+
+  assign inverted = wrong_capture != 0 && edges == wrong_capture + 1;
+  assign cmp      = cmp_override ? cmp_forced : cmp_model ^ inverted;
 
   ulliq_sar dut (
     .clk          (clk),
@@ -102,6 +119,15 @@ module ulliq_sar_tb;
             $sformatf("selects tap %b, group %b do not match code %0d",
                       tap_select, group_select, code));
     end
+  end
+
+  // Code applied by the sixth capture, the one the check decides on
+  logic [5:0] check_code;
+
+  always @(negedge clk) begin
+    #1;
+    if (rst_n && edges == 8)
+      check_code = code;
   end
 
   // Expected bracket
@@ -224,6 +250,40 @@ module ulliq_sar_tb;
     @(negedge clk);
   endtask
 
+  // One search with one decision inverted
+  // The final code and the code under check are given, because an inverted
+  // decision moves the search off the bracket of the noiseless model.
+  task automatic forced_search(input string context_name, input real crossing,
+                               input int capture, input int expected_check,
+                               input int expected_code, input real phase);
+    real        done_ns;
+    logic [5:0] final_code;
+
+    loop.configure(8.0, 10.0, phase0_for_crossing(8.0, 10.0, 0.0, crossing), 0.0);
+    wrong_capture = capture;
+    check_code    = 6'bx;
+    runs++;
+
+    release_and_wait(phase, done_ns);
+    #1;
+    final_code    = code;
+    wrong_capture = 0;
+
+    check(done_ns <= DONE_LATEST && done_ns >= DONE_EARLIEST,
+          $sformatf("%s: DONE %0.3f ns after release", context_name, done_ns));
+    check(check_code === expected_check[5:0],
+          $sformatf("%s: check of code %0d, not %0d", context_name, check_code,
+                    expected_check));
+    check(final_code === expected_code[5:0],
+          $sformatf("%s: final code %0d, not %0d", context_name, final_code, expected_code));
+    check_hold(context_name, final_code);
+
+    rst_n = 1'b0;
+    #1;
+    check_reset_state({context_name, ", after DONE"});
+    @(negedge clk);
+  endtask
+
   // Reset asserted during a search
   task automatic interrupted_search(input int edges, input real assert_phase);
     string context_name;
@@ -259,6 +319,8 @@ module ulliq_sar_tb;
   real gains   [3] = '{8.0, 5.0, 12.0};
   real spans   [3] = '{10.0, 8.0, 12.0};
   real offsets [3] = '{0.0, 2.5, -3.0};
+  int  odd_codes  [4] = '{1, 13, 37, 61};
+  int  even_codes [4] = '{0, 14, 36, 62};
 
   initial begin : stimulus
     real crossing;
@@ -290,6 +352,38 @@ module ulliq_sar_tb;
                release_phase[index % PHASES]);
         index++;
       end
+    end
+
+    // Sixth decision wrong
+    // Above an odd code the wrong decision clears the bit of the code just
+    // below the crossing, as a step down from the code above would, and the
+    // check restores it. Above an even code it keeps the code above, and the
+    // check confirms that code, whose neighbours still bracket the crossing.
+    foreach (odd_codes[c]) begin
+      forced_search($sformatf("sixth decision wrong, crossing %0d.02", odd_codes[c]),
+                    odd_codes[c] + 0.02, 6, odd_codes[c], odd_codes[c],
+                    release_phase[index % PHASES]);
+      index++;
+    end
+    foreach (even_codes[c]) begin
+      forced_search($sformatf("sixth decision wrong, crossing %0d.02", even_codes[c]),
+                    even_codes[c] + 0.02, 6, even_codes[c] + 2 > 63 ? 63 : even_codes[c] + 2,
+                    even_codes[c] + 1, release_phase[index % PHASES]);
+      index++;
+    end
+
+    // Rails
+    // Beyond code 63 the check holds 63 whatever it decides, and below code 0
+    // it steps to 1 and keeps it only on a decision to keep.
+    foreach (release_phase[p]) begin
+      forced_search("crossing beyond 63", 63.5, 0, 63, 63, release_phase[p]);
+      forced_search("crossing beyond 63, sixth decision wrong", 63.5, 6, 63, 63,
+                    release_phase[p]);
+      forced_search("crossing beyond 63, check decision wrong", 63.5, 7, 63, 63,
+                    release_phase[p]);
+      forced_search("crossing below 0", -0.5, 0, 1, 0, release_phase[p]);
+      forced_search("crossing below 0, check decision wrong", -0.5, 7, 1, 1,
+                    release_phase[p]);
     end
 
     // Far outside the trim span

@@ -308,9 +308,9 @@ test model-offset {phase offset at the final code} -constraints icarus -body {
     dict get [run_model -0.008 0.004] model_phase_offset_deg
 } -match near -result {0.794 0.001}
 
-test model-done {DONE six decisions after the release} -constraints icarus -body {
+test model-done {DONE six decisions and the check after the release} -constraints icarus -body {
     dict get [run_model -0.008 0.004] model_done_ns
-} -match near -result {158.9 0.01}
+} -match near -result {178.9 0.01}
 
 test model-rails {a detector of the wrong sign drives the code to a rail} -constraints icarus -body {
     dict get [run_model 0.008 0.004] model_code

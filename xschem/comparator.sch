@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {comparator.sch  StrongARM comparator with SR latch} -40 -760 0 0 0.4 0.4 {}
+T {comparator.sch  StrongARM comparator with self-timed reset and SR latch} -40 -760 0 0 0.4 0.4 {}
 T {ports} -40 -700 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -660 0 0 {name=p1 lab=INP}
 C {ipin.sym} 0 -640 0 0 {name=p2 lab=INN}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=DVDD}
 C {lab_pin.sym} 180 -100 0 0 {name=l2 lab=CLK}
 C {lab_pin.sym} 220 -70 0 1 {name=l3 lab=STB_B}
 C {lab_pin.sym} 220 -100 0 1 {name=l4 lab=DVDD}
-T {NAND on DVDD, logic levels} 250 -60 0 0 0.2 0.2 {}
+T {NAND3 on DVDD, logic levels} 250 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -100 0 0 {name=MGB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -130 0 1 {name=l5 lab=DVDD}
 C {lab_pin.sym} 420 -100 0 0 {name=l6 lab=DET_EN}
@@ -34,11 +34,11 @@ C {lab_pin.sym} 700 -130 0 1 {name=l9 lab=STB_B}
 C {lab_pin.sym} 660 -100 0 0 {name=l10 lab=CLK}
 C {lab_pin.sym} 700 -70 0 1 {name=l11 lab=GS}
 C {lab_pin.sym} 700 -100 0 1 {name=l12 lab=DVSS}
-T {stack of two} 730 -60 0 0 0.2 0.2 {}
+T {stack of three with MGF} 730 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -100 0 0 {name=MGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -130 0 1 {name=l13 lab=GS}
 C {lab_pin.sym} 900 -100 0 0 {name=l14 lab=DET_EN}
-C {lab_pin.sym} 940 -70 0 1 {name=l15 lab=DVSS}
+C {lab_pin.sym} 940 -70 0 1 {name=l15 lab=GT}
 C {lab_pin.sym} 940 -100 0 1 {name=l16 lab=DVSS}
 T {low DET_EN holds reset} 970 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -100 0 0 {name=MSP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 220 170 0 1 {name=l25 lab=TS}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=STB}
 C {lab_pin.sym} 220 230 0 1 {name=l27 lab=AVSS}
 C {lab_pin.sym} 220 200 0 1 {name=l28 lab=AVSS}
-T {weak tail: the pair's gain hides the latch offset} 250 240 0 0 0.2 0.2 {}
+T {weak tail: the pair gain hides the latch offset} 250 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 200 0 0 {name=MIP l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 170 0 1 {name=l29 lab=XP}
 C {lab_pin.sym} 420 200 0 0 {name=l30 lab=INP}
@@ -220,3 +220,88 @@ C {lab_pin.sym} 900 1400 0 0 {name=l130 lab=QD}
 C {lab_pin.sym} 940 1430 0 1 {name=l131 lab=DVSS}
 C {lab_pin.sym} 940 1400 0 1 {name=l132 lab=DVSS}
 T {drives the SAR input} 970 1440 0 0 0.2 0.2 {}
+T {self-timed reset} 200 1580 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=MGE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1670 0 1 {name=l133 lab=DVDD}
+C {lab_pin.sym} 180 1700 0 0 {name=l134 lab=HOLD_B}
+C {lab_pin.sym} 220 1730 0 1 {name=l135 lab=STB_B}
+C {lab_pin.sym} 220 1700 0 1 {name=l136 lab=DVDD}
+T {third input of the strobe NAND} 250 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1700 0 0 {name=MGF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1670 0 1 {name=l137 lab=GT}
+C {lab_pin.sym} 420 1700 0 0 {name=l138 lab=HOLD_B}
+C {lab_pin.sym} 460 1730 0 1 {name=l139 lab=DVSS}
+C {lab_pin.sym} 460 1700 0 1 {name=l140 lab=DVSS}
+T {low HOLD_B ends the strobe once decided} 490 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1700 0 0 {name=MDA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1670 0 1 {name=l141 lab=DVDD}
+C {lab_pin.sym} 660 1700 0 0 {name=l142 lab=OP_B}
+C {lab_pin.sym} 700 1730 0 1 {name=l143 lab=ND}
+C {lab_pin.sym} 700 1700 0 1 {name=l144 lab=DVDD}
+T {NOR: DEC_B falls when either output has fallen} 730 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 1700 0 0 {name=MDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 1670 0 1 {name=l145 lab=ND}
+C {lab_pin.sym} 900 1700 0 0 {name=l146 lab=ON_B}
+C {lab_pin.sym} 940 1730 0 1 {name=l147 lab=DEC_B}
+C {lab_pin.sym} 940 1700 0 1 {name=l148 lab=DVDD}
+T {stack} 970 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1700 0 0 {name=MDC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1670 0 1 {name=l149 lab=DEC_B}
+C {lab_pin.sym} 1140 1700 0 0 {name=l150 lab=OP_B}
+C {lab_pin.sym} 1180 1730 0 1 {name=l151 lab=DVSS}
+C {lab_pin.sym} 1180 1700 0 1 {name=l152 lab=DVSS}
+T {equal load on OP_B and ON_B} 1210 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1700 0 0 {name=MDD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1670 0 1 {name=l153 lab=DEC_B}
+C {lab_pin.sym} 1380 1700 0 0 {name=l154 lab=ON_B}
+C {lab_pin.sym} 1420 1730 0 1 {name=l155 lab=DVSS}
+C {lab_pin.sym} 1420 1700 0 1 {name=l156 lab=DVSS}
+T {matches} 1450 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1700 0 0 {name=MHA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 1670 0 1 {name=l157 lab=DVDD}
+C {lab_pin.sym} 1620 1700 0 0 {name=l158 lab=CLK}
+C {lab_pin.sym} 1660 1730 0 1 {name=l159 lab=HOLD_B}
+C {lab_pin.sym} 1660 1700 0 1 {name=l160 lab=DVDD}
+T {NAND latch: low CLK arms the next strobe} 1690 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1700 0 0 {name=MHB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 1670 0 1 {name=l161 lab=DVDD}
+C {lab_pin.sym} 1860 1700 0 0 {name=l162 lab=HOLD}
+C {lab_pin.sym} 1900 1730 0 1 {name=l163 lab=HOLD_B}
+C {lab_pin.sym} 1900 1700 0 1 {name=l164 lab=DVDD}
+T {matches} 1930 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 1700 0 0 {name=MHC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 1670 0 1 {name=l165 lab=HOLD_B}
+C {lab_pin.sym} 2100 1700 0 0 {name=l166 lab=CLK}
+C {lab_pin.sym} 2140 1730 0 1 {name=l167 lab=NH1}
+C {lab_pin.sym} 2140 1700 0 1 {name=l168 lab=DVSS}
+T {stack} 2170 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 1700 0 0 {name=MHD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 1670 0 1 {name=l169 lab=NH1}
+C {lab_pin.sym} 2340 1700 0 0 {name=l170 lab=HOLD}
+C {lab_pin.sym} 2380 1730 0 1 {name=l171 lab=DVSS}
+C {lab_pin.sym} 2380 1700 0 1 {name=l172 lab=DVSS}
+T {matches} 2410 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1700 0 0 {name=MHE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 1670 0 1 {name=l173 lab=DVDD}
+C {lab_pin.sym} 2580 1700 0 0 {name=l174 lab=DEC_B}
+C {lab_pin.sym} 2620 1730 0 1 {name=l175 lab=HOLD}
+C {lab_pin.sym} 2620 1700 0 1 {name=l176 lab=DVDD}
+T {a decision sets HOLD until CLK falls} 2650 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 1700 0 0 {name=MHF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 1670 0 1 {name=l177 lab=DVDD}
+C {lab_pin.sym} 2820 1700 0 0 {name=l178 lab=HOLD_B}
+C {lab_pin.sym} 2860 1730 0 1 {name=l179 lab=HOLD}
+C {lab_pin.sym} 2860 1700 0 1 {name=l180 lab=DVDD}
+T {matches} 2890 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 1700 0 0 {name=MHG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3100 1670 0 1 {name=l181 lab=HOLD}
+C {lab_pin.sym} 3060 1700 0 0 {name=l182 lab=DEC_B}
+C {lab_pin.sym} 3100 1730 0 1 {name=l183 lab=NH2}
+C {lab_pin.sym} 3100 1700 0 1 {name=l184 lab=DVSS}
+T {stack} 3130 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1700 0 0 {name=MHH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3340 1670 0 1 {name=l185 lab=NH2}
+C {lab_pin.sym} 3300 1700 0 0 {name=l186 lab=HOLD_B}
+C {lab_pin.sym} 3340 1730 0 1 {name=l187 lab=DVSS}
+C {lab_pin.sym} 3340 1700 0 1 {name=l188 lab=DVSS}
+T {matches} 3370 1740 0 0 0.2 0.2 {}
