@@ -321,17 +321,18 @@ test segments-outside {a code step beyond the run fails} -body {
     figures::segments [detected -2.5 2.5 8.0 0.0] 3.5e9 90e-9
 } -returnCodes error -match glob -result {*outside the waveform}
 
-# Run with DONE at 171 ns, code search before it, then below for 20 ns and
-# above after, the low-pass at level_below and level_above volts
-proc trimmed {below above level_below level_above {stop 215e-9}} {
+# Run with DONE at 191 ns, as after a release at 11 ns, the code search before
+# it, then below for 20 ns and above after, the low-pass at level_below and
+# level_above volts
+proc trimmed {below above level_below level_above {stop 232e-9}} {
     set times [grid 0.0 $stop 0.1e-9]
-    set table [dict create time $times done [step_at $times 171e-9 0.0 1.2]]
+    set table [dict create time $times done [step_at $times 191e-9 0.0 1.2]]
     foreach t $times {
-        set code [expr {$t < 171.05e-9 ? 21 : ($t < 191.05e-9 ? $below : $above)}]
+        set code [expr {$t < 191.05e-9 ? 21 : ($t < 211.05e-9 ? $below : $above)}]
         foreach bit {5 4 3 2 1 0} {
             dict lappend table code$bit [expr {($code >> $bit) & 1 ? 1.2 : 0.0}]
         }
-        set level [expr {$t < 171.05e-9 ? 0.0 : ($t < 191.05e-9 ? $level_below : $level_above)}]
+        set level [expr {$t < 191.05e-9 ? 0.0 : ($t < 211.05e-9 ? $level_below : $level_above)}]
         dict lappend table det_p [expr {0.6 + 0.5 * $level}]
         dict lappend table det_n [expr {0.6 - 0.5 * $level}]
     }
@@ -370,7 +371,7 @@ test trim-check-garbled {codes that are no step around one code fail} -body {
 } -returnCodes error -match glob -result {codes 30 and 35*}
 
 test trim-check-short {a run that stops before the second step is judged fails} -body {
-    figures::trim_check [trimmed 36 38 -0.003 0.002 205e-9] 11e-9 1.2
+    figures::trim_check [trimmed 36 38 -0.003 0.002 225e-9] 11e-9 1.2
 } -returnCodes error -match glob -result {*ends before*}
 
 cleanupTests

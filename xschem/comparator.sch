@@ -221,6 +221,7 @@ C {lab_pin.sym} 940 1430 0 1 {name=l131 lab=DVSS}
 C {lab_pin.sym} 940 1400 0 1 {name=l132 lab=DVSS}
 T {drives the SAR input} 970 1440 0 0 0.2 0.2 {}
 T {self-timed reset} 200 1580 0 0 0.3 0.3 {}
+T {The strobe ends once the latch has decided, so the kick of strobe and reset decays for about 18 ns before the next strobe, and none falls on the code change at the falling CLK edge.} 200 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=MGE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1670 0 1 {name=l133 lab=DVDD}
 C {lab_pin.sym} 180 1700 0 0 {name=l134 lab=HOLD_B}

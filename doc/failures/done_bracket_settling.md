@@ -1,4 +1,4 @@
-# Open finding: done_bracket at slow, a last decision within the settling error
+# Failure: done_bracket at slow, a last decision within the settling error
 
 ## 1. What was seen
 
@@ -16,4 +16,10 @@ The detector's zero lies 0.02 LSB above code 37. The SAR's last trial, code 37 a
 | 2 | NMOS group switches of the lowest taps twice as wide | dac_settle met (7.86 ns at slow); the slow bracket above is from this design |
 | 3 | PMOS group switches of groups 4 to 7 (I) and 0 to 3 (Q) twice as wide (0.3 to 0.5 um up to 0.6 to 1 um) | detector deck: residue 10 ns after the 38 to 37 step 0.13 mV against 0.21 mV (0.11 mV at four times). Built and run on the whole circuit (signoff sim trim_check, tt, slow and fast, extracted core; tune_dac_settle, tt and slow, schematic): code 36 at slow with +11.26 mV at 35 and +0.102 mV at 37, bracket still 0; tt and fast unchanged (codes 32 and 28, bracket 1). dac_settle grew to 8.06 ns at slow (limit 8) and 7.05 ns at tt, so the wider switches' charge costs more than their resistance saves. Not kept |
 
-Ways left: a longer settling time for the last decisions within the 200 ns DONE bound (one more clock period fits, but it lengthens every whole-circuit run by 20 ns, about 10 % of the CI's simulation), or faster tune-line and low-pass settling. After three recorded attempts the row stays unmet in signoff/pending with its best figure.
+| 4 | The SAR ends with a check of code k+1, and the comparator resets itself once it has decided (doc/decision_error.md) | code 37 with +5.72 mV at code 36 and -5.32 mV at code 38, bracket 1, DONE 180.4 ns (trim_check, slow, 3.5 GHz, extracted core, signoff sim, 2026-12-24, commit ee853c9). The sixth decision was again wrong (-0.318 mV at code 37 against a settled value near +0.15 mV), and the check decided code 37 again 30 ns after its step (+0.146 mV) |
+
+## 4. Fix
+
+A strobe deck that ran the comparator against a held reference separated the causes (doc/decision_error.md, section 2): the comparator's kick left about 0.01 mV at the strobe, and the settling of the tune DAC, filter and low-pass left -0.31 to -0.34 mV 10 ns after a one-code step. The settling is not the comparator's, so the search tolerates it. The sixth capture applies k+1, the last code that the search cleared, and the seventh capture keeps it only on a decision to keep, so a wrong last decision of the settling kind is decided again without a code step. DONE moves to the seventh capture, 180 ns after the release in the benches, and every whole-circuit deck runs 20 ns longer.
+
+The step error itself still lies at 0.05 LSB at slow (0.274 mV on the schematic, 0.319 mV on the extracted core, strobe deck), so a crossing sweep (`make bracket_sweep`) is the test of the remaining cases.
