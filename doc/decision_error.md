@@ -19,11 +19,11 @@ The table below gives the comparator's figures from the comparator_cm, comparato
 | Wrong decisions at 0.5 mV (cmp_errors) | 0 | 0 |
 | Offset, 16 seeds (cmp_offset, tt, slow, fast) | 1.94 mV worst | 1.94, 1.88, 2.26 mV, each seed within 1/32 mV of before |
 
-The supply currents come from a copy of the comparator_cm deck run outside signoff, averaged over 120 ns of strobing, and the input capacitance from an ac run of the comparator with DET_EN high and CLK low.
+The supply currents come from a copy of the comparator_cm deck run outside signoff, averaged over 120 ns of strobing, and the input capacitance from an ac run of the comparator with DET_EN high and CLK low. The detector_offset row (offset deck, tt, 16 seeds, schematic Gilbert cells and low-pass) reads 0.346 degree sigma, against 0.356 before, and the comparator's share of it 0.257 degree sigma.
 
 ## 2. Causes of the step on the falling CLK edge
 
-The two causes were separated with the first version of the strobe deck at slow, 3.5 GHz and 0.3 Vpp, with the second build's comparator, the code held at 38 and stepped to 37 on the falling edge at 70 ns. A run with CLK strobing and one with CLK held low (the comparator in reset as a static load) differ only by the comparator's activity. The core was taken from its schematic and, in copies of the run folders, from its extracted layout (capacitance only). The table below gives the low-pass output 0.5 ns after a falling edge and at the next strobe, 10 ns after it.
+The two causes were separated with the first version of the strobe deck at slow, 3.5 GHz and 0.3 Vpp (2026-12-24), with the second build's comparator, the code held at 38 and stepped to 37 on the falling edge at 70 ns. A run with CLK strobing and one with CLK held low (the comparator in reset as a static load) differ only by the comparator's activity. The core was taken from its schematic and, in copies of the run folders, from its extracted layout (capacitance only). The table below gives the low-pass output 0.5 ns after a falling edge and at the next strobe, 10 ns after it.
 
 | Cause | Run | Differential 0.5 ns after the edge | Common mode | At the next strobe |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ The table below gives the figures at 3.5 GHz and 0.3 Vpp (strobe deck, signoff s
 | slow, 38 to 37, extracted core | 5.64 mV | 0.319 mV (0.057 LSB) | -0.338 mV | +0.019 mV | 0.0029 mV | 0.020 mV | 0.3 mV |
 | fast, 29 to 28, schematic | 3.40 mV | 0.013 mV (0.004 LSB) | -0.027 mV | +0.014 mV | 0.0004 mV | 0.014 mV | 0.11 mV |
 
-The kick at the strobe is now 0.001 to 0.003 mV. The second build's comparator in the same deck (slow, schematic, a copy of the run folder with its netlist) gave 0.009 mV of kick, a fixed error of 0.040 mV and a step error of 0.273 mV. The step error at slow lies at its limit and is settling residue. The fixed error at slow on the schematic core misses 0.03 mV by the 2 f_LO ripple of the low-pass sampled at the CLK edge, 0.031 mV (doc/failures/strobe_ripple.md). The StrongARM integrates its input for about 550 ps at slow (section 4), about four periods of the 7 GHz ripple, so the ripple that reaches a decision is smaller than its value at the edge; this was not simulated. The benches' LO frequencies are multiples of 50 MHz, so every strobe samples the ripple at one phase, while in use the phase varies from strobe to strobe.
+The kick at the strobe is now 0.001 to 0.003 mV. The second build's comparator in the same deck (slow, schematic, a copy of the run folder with its netlist) gave 0.009 mV of kick, a fixed error of 0.040 mV and a step error of 0.273 mV. The step error at slow is settling residue and lies at its limit: 0.274 mV on the schematic core, which the strobe_step_slow row holds, and 0.319 mV on the extracted core. The fixed error at slow on the schematic core misses 0.03 mV by the 2 f_LO ripple of the low-pass sampled at the CLK edge, 0.031 mV (doc/failures/strobe_ripple.md). The StrongARM integrates its input for about 550 ps at slow (section 4), about four periods of the 7 GHz ripple, so the ripple that reaches a decision is smaller than its value at the edge; this was not simulated. The benches' LO frequencies are multiples of 50 MHz, so every strobe samples the ripple at one phase, while in use the phase varies from strobe to strobe.
 
 Each deck run takes about 190 s of CPU at slow and 180 s at fast (two 121 ns transients of the front end without the SAR).
 
@@ -66,4 +66,6 @@ The noise is of the order of the budget for the one-code step and several times 
 
 ## 5. Check of code k+1 in the whole circuit
 
-trim_check at slow, 3.5 GHz and 0.3 Vpp with the extracted core ended at code 37 with +5.72 mV at code 36 and -5.32 mV at code 38, a bracket of 1, and DONE 180.4 ns after the release (signoff sim, 283 s of CPU). The sixth trial, code 37 applied at 151.4 ns after code 38, read -0.318 mV at its strobe at 160 ns, so the search cleared the bit and k was 36. The sixth capture applied k+1 = 37, no code step, and the check's strobe at 180 ns read +0.146 mV and kept it. At tt the same run ended at code 32 with a bracket of 1 and DONE at 180.33 ns (274 s of CPU).
+trim_check at slow, 3.5 GHz and 0.3 Vpp with the extracted core ended at code 37 with +5.72 mV at code 36 and -5.32 mV at code 38, a bracket of 1, and DONE 180.4 ns after the release (signoff sim, 283 s of CPU, 2026-12-24, commit ee853c9). The sixth trial, code 37 applied at 151.4 ns after code 38, read -0.318 mV at its strobe at 160 ns, so the search cleared the bit and k was 36. The sixth capture applied k+1 = 37, no code step, and the check's strobe at 180 ns read +0.146 mV and kept it. At tt the same run ended at code 32 with a bracket of 1 and DONE at 180.33 ns (274 s of CPU).
+
+calibrate at tt, 3.5 GHz and 0.3 Vpp with the extracted core gave code 32, 0.506 degree of phase error, 0.057 dB of imbalance, DONE 180.33 ns after the release and 19.97 mW (signoff sim, 366 s of CPU, 2026-12-24, commit ee853c9). One point of `make bracket_sweep`, 3.4061 GHz at slow, ended at code 36 with +8.46 mV at code 35 and -2.80 mV at code 37, a bracket of 1 (354 s of CPU). The other 41 points were not run here.
