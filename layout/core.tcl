@@ -147,7 +147,7 @@ proc tap {x1 y1 x2 y2} {
 # of its capacitor. The outer resistor end (a) and the bottom plate (b) go to the
 # driven input or to VB_PPF on two trunks at the filter's sides.
 
-set ppf_x      -42.0
+set ppf_x      -62.0
 set ppf_trunk  {inner 10.8 outer 11.8}
 
 proc ppf_branch {sx sy out a_trunk b_trunk tune} {
@@ -255,53 +255,80 @@ pin TUNE_Q m3  0.6 0
 # Cell a is drawn above the middle and cell b is the same drawing turned by
 # 180 degrees. Both rows of coupling capacitors meet in the middle, so each
 # detector input joins one switching and one transconductor capacitor by a
-# straight TopMetal1 strap, I_P and I_N on the left, Q_N and Q_P on the right.
+# straight TopMetal1 strap: Q_P, Q_N, I_N and I_P from left to right. Each
+# cell's switching quad sits above its own switching capacitors and the
+# transconductor pair above its own, so every gate node is a short stub from
+# the plate.
 
 set det_x 0.0
 
-# MOS row of ten 2 um fingers at a pitch of 0.51 um (the kit's w is per
-# finger). Strip k sits at x + (k - 5) 0.51.
-proc finger_row {name x y} {
-    place $name sg13_lv_nmos $x $y w 2 l 0.13 nf 10 conn_gates 0 guard 0 \
-        viasrc 0 viadrn 0 viagate 0
+# Strip k and finger j of a device with nf fingers of length l centred on x
+proc strip_at {x nf l k} {
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
 }
 
-proc strip_x {x k} {
-    return [expr {$x + ($k - 5) * 0.51}]
+proc finger_at {x nf l j} {
+    return [expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}]
 }
 
-proc gate_x {x j} {
-    return [expr {$x + ($j - 4.5) * 0.51}]
+# Device with its gates joined on Metal1 below the fingers
+proc device {name type x y w l nf} {
+    place $name sg13_lv_$type $x $y w $w l $l nf $nf conn_gates 1 guard 0 \
+        topc 0 viasrc 0 viadrn 0 viagate 0
 }
 
-# Strips on Metal2 rails. nets lists the net of strips 1 to 9, and rails maps
-# each net to its rail offset. The outer strips 0 and 10 take the nets of 1 and 9, and the
-# dummy fingers between them are shorted through their gates.
-proc row_rails {x y nets rails} {
+# Middle of the gate bar of a device drawn by device
+proc gate_bar {y w} {
+    return [expr {$y + 0.095 - $w / 2.0 - 0.22}]
+}
+
+# Metal1 pad and Via1 below the gate bar
+proc gate_pad {x y w} {
+    set bar [gate_bar $y $w]
+    rect m1 [expr {$x - 0.19}] [expr {$bar - 0.46}] [expr {$x + 0.19}] $bar
+    via 1 $x [expr {$bar - 0.27}]
+    return [expr {$bar - 0.27}]
+}
+
+# Metal2 rails over the strips: nets lists the net of every strip and rails
+# maps a net to its rail offset; a net without a rail gets no via
+proc rails {x y nf l nets offsets} {
     set k 0
-    foreach net [list [lindex $nets 0] {*}$nets [lindex $nets end]] {
-        if {[dict exists $rails $net]} {
-            square via1 [strip_x $x $k] [expr {$y + [dict get $rails $net]}] 0.2
+    foreach net $nets {
+        if {[dict exists $offsets $net]} {
+            square via1 [strip_at $x $nf $l $k] [expr {$y + [dict get $offsets $net]}] 0.2
         }
         incr k
     }
-    foreach {net offset} $rails {
-        wire m2 0.3 [strip_x $x 0] [expr {$y + $offset}] [strip_x $x 10] [expr {$y + $offset}]
+    foreach {net offset} $offsets {
+        wire m2 0.3 [strip_at $x $nf $l 0] [expr {$y + $offset}] [strip_at $x $nf $l $nf] [expr {$y + $offset}]
     }
-    foreach {strip gate} {0 0 10 9} {
-        set xs [strip_x $x $strip]
-        set xg [gate_x $x $gate]
+}
+
+# MOS row of 2 um fingers at a pitch of 0.51 um with a gate contact at both
+# ends of every finger, for the quad and the transconductor pair. nets names
+# strips 1 to nf-1; the outer strips take the nets of their neighbours, and
+# the dummy fingers between them are shorted through their gates.
+proc finger_row {name x y nf} {
+    place $name sg13_lv_nmos $x $y w 2 l 0.13 nf $nf conn_gates 0 guard 0 \
+        viasrc 0 viadrn 0 viagate 0
+}
+
+proc row_rails {x y nf nets offsets} {
+    rails $x $y $nf 0.13 [list [lindex $nets 0] {*}$nets [lindex $nets end]] $offsets
+    foreach {strip gate} [list 0 0 $nf [expr {$nf - 1}]] {
+        set xs [strip_at $x $nf 0.13 $strip]
+        set xg [finger_at $x $nf 0.13 $gate]
         rect m1 [expr {$xs - 0.13}] [expr {$y + 0.8}] [expr {$xs + 0.13}] [expr {$y + 1.30}]
         rect m1 [expr {min($xs, $xg) - 0.13}] [expr {$y + 1.14}] [expr {max($xs, $xg) + 0.13}] [expr {$y + 1.30}]
     }
 }
 
 # Gates: fingers listed in top are joined above on Metal2 at y + 1.65, those
-# in bottom below at y - 1.65, adjacent fingers sharing one via. The kit draws
-# a contact at both ends of every finger, so an unused one is lengthened to
-# the minimum Metal1 area.
-proc row_gates {x y top bottom} {
-    foreach {side fingers} [list 1 $top -1 $bottom] {
+# in bottom below at y - 1.65, adjacent fingers sharing one via, and each bar
+# runs on to reach. An unused contact is lengthened to the minimum Metal1 area.
+proc row_gates {x y nf top bottom reach_top reach_bottom} {
+    foreach {side fingers reach} [list 1 $top $reach_top -1 $bottom $reach_bottom] {
         set pad [expr {$y + $side * 1.22}]
         set bar [expr {$y + $side * 1.65}]
         set groups {}
@@ -314,23 +341,66 @@ proc row_gates {x y top bottom} {
         }
         set vias {}
         foreach group $groups {
-            set left [gate_x $x [lindex $group 0]]
-            set right [gate_x $x [lindex $group end]]
+            set left [finger_at $x $nf 0.13 [lindex $group 0]]
+            set right [finger_at $x $nf 0.13 [lindex $group end]]
             set middle [expr {($left + $right) / 2.0}]
             rect m1 [expr {$left - 0.13}] [expr {$pad - 0.08}] [expr {$right + 0.13}] [expr {$pad + 0.08}]
             rect m1 [expr {$middle - 0.13}] [expr {$pad - $side * 0.08}] [expr {$middle + 0.13}] [expr {$bar + $side * 0.15}]
             square via1 $middle $bar 0.2
             lappend vias $middle
         }
-        wire m2 0.3 [lindex $vias 0] $bar [lindex $vias end] $bar
-        set bridged [expr {$side == 1 ? {0 9} : {}}]
-        for {set j 0} {$j < 10} {incr j} {
+        set ends [concat $vias $reach]
+        wire m2 0.3 [tcl::mathfunc::min {*}$ends] $bar [tcl::mathfunc::max {*}$ends] $bar
+        set bridged [expr {$side == 1 ? [list 0 [expr {$nf - 1}]] : {}}]
+        for {set j 0} {$j < $nf} {incr j} {
             if {$j in $fingers || $j in $bridged} {
                 continue
             }
-            set xg [gate_x $x $j]
+            set xg [finger_at $x $nf 0.13 $j]
             rect m1 [expr {$xg - 0.13}] [expr {$pad - $side * 0.08}] [expr {$xg + 0.13}] [expr {$pad + $side * 0.28}]
         }
+    }
+}
+
+# n-well tap strip
+proc ntap {x1 y1 x2 y2} {
+    lassign [at $x1 $y1] ax ay
+    lassign [at $x2 $y2] bx by
+    box values [snap [expr {min($ax, $bx)}]]um [snap [expr {min($ay, $by)}]]um \
+        [snap [expr {max($ax, $bx)}]]um [snap [expr {max($ay, $by)}]]um
+    paint nsc
+    box grow c 0.07um
+    paint nsd
+    box grow c -0.07um
+    paint m1
+}
+
+# Plate connection: Metal2 up to a TopVia1 landing at x y and a TopMetal1
+# strap to the top plate edge at plate_x
+proc top_plate {x y plate_x} {
+    stack $x $y 2 5
+    via 5 $x $y
+    set inside [expr {$plate_x + ($plate_x > $x ? 1.0 : -1.0)}]
+    rect m6 [expr {min($x, $inside) - 0.82}] [expr {$y - 0.82}] [expr {max($x, $inside) + 0.82}] [expr {$y + 0.82}]
+}
+
+# Vertical rppd segments of one length in a row at a pitch of 1 um, joined
+# head to head and foot to foot into series chains. Returns the head y.
+proc segment_row {tag x0 foot lengths} {
+    set k 0
+    foreach l $lengths {
+        resistor $tag$k [expr {$x0 + $k}] [expr {$foot + $l / 2.0 + 0.28}] 0.5 $l vias 0
+        incr k
+    }
+    return [expr {$foot + [lindex $lengths 0] + 0.56}]
+}
+
+# Joins segment first to first + count - 1 into one chain
+proc chain {x0 foot head first count} {
+    for {set k $first} {$k < $first + $count - 1} {incr k} {
+        set y [expr {($k - $first) % 2 == 0 ? $head : $foot}]
+        set x [expr {$x0 + $k}]
+        rect m1 [expr {$x - 0.23}] [expr {$y - 0.15}] [expr {$x + 1.23}] [expr {$y + 0.15}]
     }
 }
 
@@ -338,182 +408,260 @@ proc gilbert_cell {tag sign} {
     global det_x
     frame $det_x 0 $sign $sign
 
-    # coupling capacitors, switching ports left and transconductor ports right
-    foreach {name x} {csp -15 csn -5 cgn 5 cgp 15} {
-        place $name$tag cap_cmim $x 4.75 w 8 l 8 guard 0
+    # coupling capacitors
+    foreach {name x} {cgp -25.5 cgn -8.5 csn 8.5 csp 25.5} {
+        place $name$tag cap_cmim $x 8.5 w 15 l 15 guard 0
     }
 
-    # switching quad: two interdigitated rows, each P N N P P N N P with a
+    # gate nodes leave their bottom plates on Metal5 tabs
+    foreach x {-17.9 -10.5 10.5 17.9} {
+        rect m5 [expr {$x - 0.3}] 16.4 [expr {$x + 0.3}] 17.4
+        stack $x 17.2 3 5
+    }
+
+    # switching quad over the inner edge of its capacitors: two rows of twelve
+    # fingers, M1 and M2 on DA, M3 and M4 on DB, five fingers each with a
     # shorted dummy at both ends
-    finger_row mqa$tag -10 13.0
-    finger_row mqb$tag -10 17.0
-    row_rails -10 13.0 {OP DA ON DA OP DA ON DA OP} {OP 0.6 ON 0 DA -0.6}
-    row_rails -10 17.0 {ON DB OP DB ON DB OP DB ON} {OP 0.6 ON 0 DB -0.6}
-    row_gates -10 13.0 {1 4 5 8} {2 3 6 7}
-    row_gates -10 17.0 {1 4 5 8} {2 3 6 7}
-
-    # transconductor pair P P N N N N P P and the tail
-    finger_row mg$tag 10 12.4
-    row_rails 10 12.4 {T DA T DB T DB T DA T} {T 0.6 DA 0 DB -0.6}
-    row_gates 10 12.4 {1 2 7 8} {3 4 5 6}
-    place mt$tag sg13_lv_nmos 10 19.0 w 5 l 1 nf 4 conn_gates 0 guard 0 \
-        viasrc 0 viadrn 0 viagate 0
-    foreach k {0 2 4} {
-        square via1 [expr {10 + ($k - 2) * 1.38}] 20.0 0.2
-    }
-    foreach k {1 3} {
-        square via1 [expr {10 + ($k - 2) * 1.38}] 18.0 0.2
-    }
-    wire m2 0.3 7.24 20.0 12.76 20.0
-    wire m2 0.3 8.62 18.0 11.38 18.0
-    rect m1 7.45 21.64 12.55 21.80
-
-    # quad sources to the pair, quad gates and pair gates to their capacitors
-    wire m2 0.3 -7.45 12.4 7.45 12.4
-    wire m2 0.3 -7.45 16.4 3.0 16.4
-    via 2 3.0 16.4
-    wire m3 0.3 3.0 16.4 3.0 11.8
-    via 2 3.0 11.8
-    wire m2 0.3 3.0 11.8 7.45 11.8
-    via 2 11.38 13.0
-    wire m3 0.3 11.38 13.0 11.38 18.0
-    via 2 11.38 18.0
-
-    via 2 -11.785 14.65
-    via 2 -11.785 18.65
-    wire m3 0.3 -11.785 10.4 -11.785 23.5
-    stack -11.785 10.4 3 5
-    rect m5 -12.085 9.3 -11.485 10.4
-    via 2 -8.98 11.35
-    via 2 -8.98 15.35
-    wire m3 0.3 -8.98 11.35 -8.98 24.1
-    stack -8.98 11.35 3 5
-    rect m5 -9.28 9.3 -8.68 11.35
-
-    wire m2 0.3 5.0 10.75 10.65 10.75
-    stack 5.0 10.75 2 5
-    rect m5 4.7 9.3 5.3 10.75
-    wire m2 0.3 11.53 14.05 17.5 14.05
-    stack 15.0 14.05 2 5
-    rect m5 14.7 9.3 15.3 14.05
-
-    # loads split in halves, dummy P N N P dummy, tied to AVDD above
-    set k 0
-    foreach net {D OP ON ON OP D} {
-        set x [expr {-21.5 + 1.5 * $k}]
-        resistor rl$k$tag $x 19.0 1 15.9
-        if {$net eq "D"} {
-            rect m1 [expr {$x - 0.15}] 10.7 [expr {$x + 0.15}] 27.3
-        } else {
-            set top [expr {$net eq "OP" ? 22.2 : 22.8}]
-            via 2 $x 10.81
-            wire m3 0.3 $x 10.81 $x $top
-            via 3 $x $top
-            foreach y [expr {$net eq "OP" ? {13.6 17.6} : {13.0 17.0}}] {
-                via 2 $x $y
-            }
-        }
-        incr k
-    }
-    wire m2 0.3 -20.0 13.6 -12.8 13.6
-    wire m2 0.3 -20.0 17.6 -12.8 17.6
-    wire m2 0.3 -18.5 13.0 -12.8 13.0
-    wire m2 0.3 -18.5 17.0 -12.8 17.0
-    rect m2 -21.93 27.005 -13.57 27.375
-    extblock -22.0 10.62 -13.5 27.38
-
-    # bias resistors in 10 um segments: dummy, RSP, RSN, RDT, RDB, RGN, RGP, dummy
-    set lengths [concat 10 [lrepeat 8 10] [lrepeat 4 7.25] [lrepeat 12 10.19] \
-        [lrepeat 4 10.18] [lrepeat 8 10] 10]
-    set foot 29.0
-    for {set k 0} {$k < 38} {incr k} {
-        set l [lindex $lengths $k]
-        set x [expr {-18.5 + $k}]
-        resistor ra$k$tag $x [expr {$foot + $l / 2.0 + 0.28}] 0.5 $l vias 0
-        set head($k) [expr {$foot + $l + 0.56}]
-    }
-    extblock -18.75 [expr {$foot - 0.15}] 18.75 [expr {$foot + 10.9}]
-    foreach {first count} {1 4 5 4 9 4 13 16 29 4 33 4} {
-        for {set k $first} {$k < $first + $count - 1} {incr k} {
-            set top [expr {($k - $first) % 2 == 0}]
-            set y [expr {$top ? $head($k) : $foot}]
-            set x [expr {-18.5 + $k}]
-            rect m1 [expr {$x - 0.23}] [expr {$y - 0.15}] [expr {$x + 1.23}] [expr {$y + 0.15}]
-        }
-    }
-    foreach k {12 32} {
-        set x [expr {-18.5 + $k}]
-        rect m1 [expr {$x - 0.23}] [expr {$foot - 0.15}] [expr {$x + 1.23}] [expr {$foot + 0.15}]
-    }
-    foreach k {0 37} {
-        set x [expr {-18.5 + $k}]
-        rect m1 [expr {$x - 0.15}] $foot [expr {$x + 0.15}] $head($k)
-        stack $x $head($k) 1 4
-        wire m4 0.3 $x $head($k) $x 41.0
-    }
-
-    # VREF feet
-    foreach x {-17.5 -13.5 -9.5} {
-        cut $x $foot
-        wire m2 0.3 $x $foot $x 28.1
-    }
-    wire m2 0.3 -20.0 28.1 -9.5 28.1
-    via 2 -20.0 28.1
-    wire m3 0.3 -20.0 28.1 -20.0 43.0
-    via 3 -20.0 43.0
-
-    # VB_GM: divider tap, both gate resistors and the decoupling capacitor
-    foreach x {-6.0 14.0} {
-        cut $x $foot
-        wire m2 0.3 $x $foot $x 27.5
-    }
-    wire m2 0.3 -6.0 27.5 14.0 27.5
-    place cdg$tag cap_cmim -0.5 16.2 w 8 l 8 guard 0
-    rect m6 -1.32 19.0 0.32 22.4
-    via 5 -0.5 21.6
-    stack -0.5 21.6 2 5
-    wire m2 0.3 -0.5 21.6 -0.5 27.5
-
-    # gate bias feet down to their nets
-    foreach {x y1 y2 x3 y3} {-14.5 29.0 23.5 -11.785 23.5 -10.5 29.0 24.1 -8.98 24.1} {
-        cut $x $y1
-        via 2 $x $y1
+    set xq 5.5
+    finger_row mqa$tag $xq 20.5 12
+    finger_row mqb$tag $xq 24.5 12
+    row_rails $xq 20.5 12 {OP DA ON DA OP DA ON DA OP DA ON} {OP 0.6 ON 0 DA -0.6}
+    row_rails $xq 24.5 12 {ON DB OP DB ON DB OP DB ON DB OP} {OP 0.6 ON 0 DB -0.6}
+    # SG_P runs between the rows and SG_N outside them, so the two gate
+    # nodes of the pair never run side by side
+    row_gates $xq 20.5 12 {1 4 5 8 9} {2 3 6 7 10} 17.9 10.5
+    row_gates $xq 24.5 12 {2 3 6 7 10} {1 4 5 8 9} 10.5 17.9
+    foreach {x y1 y2} {17.9 17.2 22.85 10.5 17.2 26.15} {
         wire m3 0.3 $x $y1 $x $y2
-        wire m3 0.3 $x $y2 $x3 $y3
     }
-    foreach {x y} {10.5 10.75 17.5 14.05} {
-        cut $x $foot
-        via 2 $x $foot
-        wire m3 0.3 $x $foot $x $y
+    foreach {x y} {17.9 22.15 17.9 22.85 10.5 18.85 10.5 26.15} {
         via 2 $x $y
     }
 
-    # AVSS: divider foot, tail sources, substrate taps, decoupling plate
-    cut 9.5 $foot
-    via 2 9.5 $foot
-    via 2 9.5 20.0
-    wire m3 0.3 9.5 20.0 9.5 41.0
-    via 3 9.5 41.0
-    tap 7.2 22.2 12.8 22.5
-    via 1 9.5 22.35
-    via 2 9.5 22.35
-    tap -6.65 11.5 -6.35 19.0
-    stack -6.5 15.0 1 5
-    rect m5 -6.5 14.7 -5.0 15.3
-    rect m5 4.0 19.7 9.81 20.3
-    stack 9.5 20.0 3 5
+    # transconductor pair P P N N N N P P beside it, over its own capacitors
+    set xg -5.0
+    finger_row mg$tag $xg 20.5 10
+    row_rails $xg 20.5 10 {T DA T DB T DB T DA T} {T 0.6 DB 0 DA -0.6}
+    row_gates $xg 20.5 10 {1 2 7 8} {3 4 5 6} -17.9 -10.5
+    wire m3 0.3 -17.9 17.2 -17.9 22.15
+    wire m3 0.3 -10.5 17.2 -10.5 18.85
+    via 2 -17.9 22.15
+    via 2 -10.5 18.85
 
-    # AVDD and VBN_DET
-    via 2 -21.5 27.19
-    wire m3 0.3 -21.5 27.19 -21.5 42.0
-    via 3 -21.5 42.0
-    stack 8.0 21.72 1 3
-    wire m3 0.3 8.0 21.72 8.0 44.0
-    via 3 8.0 44.0
+    # common-source nodes: DA straight across, DB over a Metal3 jog
+    wire m2 0.3 [strip_at $xg 10 0.13 0] 19.9 [strip_at $xq 12 0.13 12] 19.9
+    wire m2 0.3 -1.0 23.9 [strip_at $xq 12 0.13 12] 23.9
+    wire m2 0.3 [strip_at $xg 10 0.13 0] 20.5 -1.0 20.5
+    wire m3 0.3 -1.0 20.5 -1.0 23.9
+    via 2 -1.0 20.5
+    via 2 -1.0 23.9
 
-    # cell's supply and bias lines
-    foreach {y} {41.0 42.0 43.0 44.0} {
-        wire m4 0.3 -22.0 $y 22.0 $y
+    # outputs from both quad rows to the output buses
+    wire m3 0.3 3.0 21.1 3.0 27.4
+    wire m3 0.3 4.0 20.5 4.0 26.8
+    foreach {x y} {3.0 21.1 3.0 25.1 3.0 27.4 4.0 20.5 4.0 24.5 4.0 26.8} {
+        via 2 $x $y
+    }
+    wire m2 0.3 3.0 27.4 35.4 27.4
+    wire m2 0.3 4.0 26.8 36.0 26.8
+
+    # gate bias resistors, one 19 um segment each, beside the tabs: dummy,
+    # RGN, RGP, dummy on the left and dummy, RSN, RSP, dummy on the right,
+    # feet on the gate nodes and heads on the bias nodes
+    set foot 17.82
+    set head [expr {$foot + 19.56}]
+    foreach {side first} {-1 12 1 12} {
+        for {set k 0} {$k < 4} {incr k} {
+            set x [expr {$side * ($first + $k)}]
+            resistor rg$k$side$tag $x [expr {$foot + 9.78}] 0.5 19 vias 0
+        }
+        extblock [expr {$side * 11.75}] [expr {$foot - 0.15}] [expr {$side * 15.25}] [expr {$head + 0.15}]
+        foreach x [list [expr {$side * 12}] [expr {$side * 15}]] {
+            rect m1 [expr {$x - 0.15}] $foot [expr {$x + 0.15}] $head
+        }
+        foreach {x reach} [list [expr {$side * 13}] [expr {$side * 10.5}] [expr {$side * 14}] [expr {$side * 17.9}]] {
+            cut $x $foot
+            wire m2 0.3 $x $foot $reach $foot
+            via 2 $reach $foot
+        }
+        rect m1 [expr {$side * 13 - 0.23 * $side}] [expr {$head - 0.15}] [expr {$side * 14 + 0.23 * $side}] [expr {$head + 0.15}]
+        cut [expr {$side * 13.5}] $head
+    }
+
+    # tail: thirteen 8 um fingers from the local diode MD, over the pair
+    set xt -2.0
+    device mt$tag nmos $xt 31.5 8 1 13
+    set nets {}
+    for {set k 0} {$k <= 13} {incr k} {
+        lappend nets [expr {$k % 2 ? "TAIL" : "AVSS"}]
+    }
+    rails $xt 31.5 13 1 $nets {AVSS -0.6 TAIL 3.0}
+    wire m2 0.3 -25.0 30.9 8.81 30.9
+    wire m3 0.3 -5.0 21.1 -5.0 34.5
+    via 2 -5.0 21.1
+    via 2 -5.0 34.5
+    # the tap reaches AVSS through the left dummy of the gate bias resistors
+    tap -10.5 25.95 1.8 26.25
+    rect m1 -12.15 25.95 -10.5 26.25
+    via 1 -12.0 30.9
+
+    device md$tag nmos 9.5 32.5 4 1 1
+    square via1 8.81 30.9 0.2
+    set bar_t [gate_bar 31.5 8]
+    rect m1 [strip_at $xt 13 1 13] [expr {$bar_t - 0.08}] 10.32 [expr {$bar_t + 0.08}]
+    rect m1 10.06 [expr {$bar_t - 0.08}] 10.32 30.8
+
+    # bias copy: MB from VBN_DET into the PMOS diode, replica MR over RX
+    device mb$tag nmos -9.0 39.7 2 1 1
+    device mr$tag nmos -5.5 39.7 1 0.13 1
+    set vbn [gate_pad -9.0 39.7 2]
+    via 2 -9.0 $vbn
+    wire m3 0.3 -9.0 $vbn -9.0 75.0
+    via 3 -9.0 75.0
+    rect m1 -5.375 [expr {[gate_bar 39.7 1] - 0.08}] -5.115 39.6
+    via 1 -9.69 40.0
+    wire m2 0.3 -9.69 40.0 -25.0 40.0
+    via 2 -25.0 40.0
+    via 1 -8.31 40.5
+    wire m2 0.3 -8.31 40.5 -8.31 41.2
+    wire m2 0.3 -8.31 41.2 -1.81 41.2
+    via 2 -1.81 41.2
+
+    # VB_GM: replica gate, both transconductor bias heads, the PMOS copy
+    set replica [gate_pad -5.5 39.7 1]
+    wire m2 0.3 -5.5 $replica -1.0 $replica
+    via 2 -1.0 $replica
+    wire m2 0.3 -13.5 $head -1.0 $head
+    via 2 -1.0 $head
+    wire m3 0.3 -1.0 $head -1.0 43.05
+    via 2 -1.0 43.05
+
+    # VB_SW: both switch bias heads to the divider and its capacitor
+    wire m2 0.3 13.5 $head 18.6 $head
+    via 2 18.6 $head
+    wire m3 0.3 18.6 $head 18.6 55.9
+    via 2 18.6 55.9
+    wire m2 0.3 -22.5 55.9 18.6 55.9
+
+    # RX node
+    via 1 -5.755 39.9
+    via 2 -5.755 39.9
+    wire m3 0.3 -5.755 39.9 -5.755 56.5
+    via 2 -5.755 56.5
+    wire m2 0.3 -5.755 56.5 6.0 56.5
+
+    # PMOS copies: two rows of fourteen 3 um fingers, sources on the even
+    # strips; drains OP ON PB VB_GM PB ON OP over ON OP PB VBT PB OP ON, so
+    # each bleed pair shares its centroid and both ends
+    set xp -1.5
+    foreach {row y drains} {a 44.0 {OP ON PB VBG PB ON OP} b 49.4 {ON OP PB VBT PB OP ON}} {
+        device mp$row$tag pmos $xp $y 3 2 14
+        set nets {AVDD}
+        foreach net $drains {
+            lappend nets $net AVDD
+        }
+        rails $xp $y 14 2 $nets [list AVDD 1.25 OP 0.7 ON 0.15 PB -0.4 VBG -0.95 VBT -0.95]
+        set pad [gate_pad -1.81 $y 3]
+        via 2 -1.81 $pad
+        via 2 -1.81 [expr {$y - 0.4}]
+        via 2 -14.0 [expr {$y + 1.25}]
+        via 2 14.0 [expr {$y + 0.7}]
+        via 2 15.0 [expr {$y + 0.15}]
+    }
+    wire m3 0.3 -1.81 41.2 -1.81 49.0
+    wire m3 0.3 14.0 27.4 14.0 50.1
+    wire m3 0.3 15.0 26.8 15.0 49.55
+    via 2 14.0 27.4
+    via 2 15.0 26.8
+    rect nwell -23.0 42.1 17.0 52.9
+    ntap -22.5 51.8 16.5 52.4
+    via 1 -14.0 52.1
+    via 2 -14.0 52.1
+    wire m3 0.3 -14.0 45.25 -14.0 73.0
+    via 3 -14.0 73.0
+
+    # VBT from the PMOS copy down to MD
+    via 1 10.19 33.5
+    via 2 10.19 33.5
+    wire m3 0.3 10.19 33.5 10.19 48.45
+    via 2 10.19 48.45
+
+    # decoupling: CDG on VB_GM, CDS on VB_SW, bottom plates on AVSS
+    place cdg$tag cap_cmim -29.0 46.0 w 8 l 8 guard 0
+    place cds$tag cap_cmim -29.0 56.0 w 8 l 8 guard 0
+    wire m2 0.3 -22.7 43.05 [strip_at $xp 14 2 0] 43.05
+    via 2 -22.5 43.05
+    wire m3 0.3 -22.5 43.05 -22.5 46.0
+    top_plate -22.5 46.0 -25.2
+    via 2 -22.5 55.9
+    wire m3 0.3 -22.5 55.9 -22.5 56.0
+    top_plate -22.5 56.0 -25.2
+    foreach y {46.0 56.0} {
+        stack -25.0 $y 3 5
+    }
+
+    # AVSS column
+    wire m3 0.3 -25.0 30.9 -25.0 72.0
+    via 2 -25.0 30.9
+    via 3 -25.0 72.0
+
+    # loads split in halves, dummy P N N P dummy, AVDD at the heads
+    set lfoot 28.27
+    set lhead [expr {$lfoot + 27.06}]
+    set k 0
+    foreach net {D OP ON ON OP D} {
+        set x [expr {21.0 + 1.5 * $k}]
+        resistor rl$k$tag $x [expr {$lfoot + 13.53}] 1 26.5
+        if {$net eq "D"} {
+            rect m1 [expr {$x - 0.15}] $lfoot [expr {$x + 0.15}] $lhead
+        } elseif {$net eq "OP"} {
+            rect m2 [expr {$x - 0.15}] 27.25 [expr {$x + 0.15}] $lfoot
+        } else {
+            wire m3 0.3 $x 26.8 $x $lfoot
+            via 2 $x 26.8
+            via 2 $x $lfoot
+        }
+        incr k
+    }
+    wire m2 0.3 21.0 $lhead 29.5 $lhead
+    via 2 29.5 $lhead
+    wire m3 0.3 29.5 $lhead 29.5 73.0
+    via 3 29.5 73.0
+    extblock 20.0 [expr {$lfoot - 1.0}] 29.0 [expr {$lhead + 1.0}]
+
+    # divider and replica resistor row: dummy, RST (2), RSB (14), RX (4), dummy
+    set rfoot 58.0
+    set lengths [lrepeat 22 12]
+    set rhead [segment_row ra$tag -11.0 $rfoot $lengths]
+    extblock -11.25 [expr {$rfoot - 0.15}] 10.25 [expr {$rhead + 0.15}]
+    chain -11.0 $rfoot $rhead 1 2
+    chain -11.0 $rfoot $rhead 3 14
+    chain -11.0 $rfoot $rhead 17 4
+    rect m1 -9.23 [expr {$rfoot - 0.15}] -7.77 [expr {$rfoot + 0.15}]
+    rect m1 -8.65 55.75 -8.35 $rfoot
+    via 1 -8.5 55.9
+    cut -10.0 $rfoot
+    wire m2 0.3 -12.0 $rfoot -10.0 $rfoot
+    via 2 -12.0 $rfoot
+    wire m3 0.3 -12.0 $rfoot -12.0 74.0
+    via 3 -12.0 74.0
+    rect m1 5.85 56.35 6.15 $rfoot
+    via 1 6.0 56.5
+    foreach x {-11.0 10.0} {
+        rect m1 [expr {$x - 0.15}] $rfoot [expr {$x + 0.15}] $rhead
+    }
+    foreach x {-11.0 5.0 9.0 10.0} {
+        rect m1 [expr {$x - 0.15}] 57.15 [expr {$x + 0.15}] $rfoot
+        via 1 $x 57.3
+    }
+    wire m2 0.3 -11.0 57.3 10.0 57.3
+    via 2 10.0 57.3
+    wire m3 0.3 10.0 57.3 10.0 72.0
+    via 3 10.0 72.0
+
+    # supply and bias lines of the cell, long enough for the turned copy
+    foreach y {72.0 73.0 74.0 75.0} {
+        wire m4 0.3 -40.0 $y 40.0 $y
     }
 }
 
@@ -523,119 +671,128 @@ gilbert_cell b -1
 frame $det_x 0 1 1
 
 # each input column joins its two top plates
-foreach {net x} {I_P -15 I_N -5 Q_N 5 Q_P 15} {
-    rect m6 [expr {$x - 0.82}] -1.2 [expr {$x + 0.82}] 1.2
+foreach {net x} {Q_P -25.5 Q_N -8.5 I_N 8.5 I_P 25.5} {
+    rect m6 [expr {$x - 0.82}] -1.4 [expr {$x + 0.82}] 1.4
     pin $net m6 $x 0
 }
 
-# Gilbert outputs to the low-pass
-wire m4 0.3 -20.0  22.2 23.0  22.2
-wire m4 0.3 -18.5  22.8 23.6  22.8
-wire m4 0.3  15.5 -22.2 23.0 -22.2
-wire m4 0.3  17.0 -22.8 23.6 -22.8
-foreach {x y} {23.0 22.2 23.0 -22.2 23.6 22.8 23.6 -22.8} {
-    via 3 $x $y
+# outputs of cell b over to the right on Metal4, then down both cells
+foreach {x y} {-35.4 -27.4 -36.0 -26.8} {
+    stack $x $y 2 4
+    wire m4 0.3 $x $y [expr {-$x}] $y
+    via 3 [expr {-$x}] $y
 }
-wire m3 0.3 23.0 -22.2 23.0 22.2
-wire m3 0.3 23.6 -22.8 23.6 22.8
+wire m3 0.3 35.4 -27.4 35.4 27.4
+wire m3 0.3 36.0 -26.8 36.0 26.8
+via 2 35.4 27.4
+via 2 36.0 26.8
 
 # supplies and biases of both cells on the left
-foreach {net x y} {AVSS -23.0 41.0 AVDD -24.0 42.0 VREF -25.0 43.0 VBN_DET -26.0 44.0} {
-    foreach side {1 -1} {
-        wire m4 0.3 $x [expr {$side * $y}] -22.0 [expr {$side * $y}]
-        via 3 $x [expr {$side * $y}]
-    }
+foreach {net x y} {AVSS -37.0 72.0 AVDD -38.0 73.0 VREF -39.0 74.0 VBN_DET -40.0 75.0} {
     wire m3 0.3 $x [expr {-$y}] $x $y
+    via 3 $x $y
+    via 3 $x [expr {-$y}]
     pin $net m3 $x 30.0
 }
 
 # filter substrate ring to the detector's
-wire m4 0.4 [expr {$ppf_x + 14.5}] 0 -23.0 0
-via 3 -23.0 0
+wire m4 0.4 [expr {$ppf_x + 14.5}] 0 -37.0 0
+via 3 -37.0 0
 
 # ------------------------------------------------------------------------------
 # Low-pass
 # ------------------------------------------------------------------------------
-# The positive half is drawn left of the filter's axis and mirrored for the
-# negative half. The resistor row reads dummy, R3P, R2P, R2N, R3N, dummy, so
-# each pair is centred on the axis. C1 spans the axis with GIL_P on its top
-# plate.
+# Four sections, the positive half left of the low-pass axis and its mirror
+# image right of it. The resistor row reads dummy, R4P, R3P, R2P, R2N, R3N,
+# R4N, dummy, so each pair is centred on the axis. C1 spans the axis above the
+# row with IN_P on its top plate.
 
-set lpf_x 41.0
+set lpf_x 52.0
 
 proc lpf_half {sx det} {
     global lpf_x
     frame $lpf_x 0 $sx 1
     set side [expr {$sx > 0 ? "p" : "n"}]
+    set foot -9.0
 
-    resistor rd3$side -3.0 0 0.5 11.3 vias 0
-    resistor r3$side  -2.0 0 0.5 11.3 vias 0
-    resistor r2$side  -1.0 0 0.5 3.6 vias 0
+    resistor rd$side -4.0 [expr {$foot + 7.95 + 0.28}] 0.5 15.9 vias 0
+    resistor r4$side -3.0 [expr {$foot + 7.95 + 0.28}] 0.5 15.9 vias 0
+    resistor r3$side -2.0 [expr {$foot + 2.15 + 0.28}] 0.5 4.3 vias 0
+    resistor r2$side -1.0 [expr {$foot + 1.4 + 0.28}] 0.5 2.8 vias 0
+    place c2$side cap_cmim -9.5 -14.0 w 7.6 l 7.6 guard 0
+    place c3$side cap_cmim -9.5 -4.6 w 6.9 l 6.9 guard 0
+    place c4$side cap_cmim -9.5 3.4 w 5.2 l 5.2 guard 0
 
-    # dummy tied to the bottom plate of C2
-    rect m1 -3.15 -7.25 -2.85 5.93
-    stack -3.0 -7.1 1 5
-    place c2$side cap_cmim -7.0 -13.5 w 11.5 l 11.5 guard 0
-    place c3$side cap_cmim -12.2 15.0 w 7.3 l 7.3 guard 0
+    # N2: R2 and R3 feet and the top plate of C2
+    rect m1 -2.23 [expr {$foot - 0.15}] -0.77 [expr {$foot + 0.15}]
+    rect m1 -1.65 -10.15 -1.35 $foot
+    via 1 -1.5 -10.0
+    wire m2 0.3 -1.5 -10.0 -4.5 -10.0
+    wire m2 0.3 -4.5 -10.0 -4.5 -12.0
+    top_plate -4.5 -12.0 -5.9
 
-    # input node: R2 head and one plate of C1
-    cut -1.0 2.08
-    wire m2 0.3 -4.5 2.08 -1.0 2.08
-    via 2 -4.5 2.08
-    wire m3 0.3 -4.5 2.08 -4.5 6.6
-    stack -4.5 6.6 3 5
-    # only GIL_P, on the top plate of C1, climbs to TopMetal1
-    if {$side eq "p"} {
-        via 5 -4.5 6.6
-        rect m6 -5.32 6.6 -3.68 8.5
-    } else {
-        rect m5 -4.8 6.6 -4.2 7.6
+    # N3: R3 head, R4 foot and the top plate of C3
+    cut -2.0 [expr {$foot + 4.86}]
+    cut -3.0 $foot
+    wire m2 0.3 -3.0 $foot -3.0 [expr {$foot + 4.86}]
+    wire m2 0.3 -2.0 [expr {$foot + 4.86}] -4.8 [expr {$foot + 4.86}]
+    top_plate -4.8 [expr {$foot + 4.86}] -6.25
+
+    # output: R4 head and the top plate of C4
+    set out [expr {$foot + 16.46}]
+    cut -3.0 $out
+    wire m2 0.3 -3.0 $out -5.5 $out
+    wire m2 0.3 -5.5 $out -5.5 4.5
+    top_plate -5.5 4.5 -7.1
+    pin $det m2 -4.0 $out
+
+    # dummy on the bottom-plate strap
+    rect m1 -4.15 $foot -3.85 $out
+    stack -4.0 [expr {$foot + 1.0}] 1 5
+    rect m5 -14.4 [expr {$foot + 0.7}] -3.7 [expr {$foot + 1.3}]
+
+    # bottom plates of C2, C3 and C4 on one Metal5 strap at the outer edge
+    rect m5 -14.4 -18.4 -13.8 6.6
+    foreach {y edge} {-4.6 -13.55 3.4 -12.7} {
+        rect m5 -14.0 [expr {$y - 0.5}] [expr {$edge + 0.3}] [expr {$y + 0.5}]
     }
-
-    # middle node: R2 foot, R3 foot and the top plate of C2
-    cut -1.0 -2.08
-    cut -2.0 -5.93
-    wire m2 0.3 -4.5 -6.5 -4.5 -5.93
-    wire m2 0.3 -4.5 -5.93 -1.0 -5.93
-    wire m2 0.3 -1.0 -5.93 -1.0 -2.08
-    stack -4.5 -6.5 2 5
-    via 5 -4.5 -6.5
-    rect m6 -5.32 -8.3 -3.68 -6.5
-
-    # output node: R3 head and the top plate of C3
-    cut -2.0 5.93
-    stack -10.0 10.1 2 5
-    via 5 -10.0 10.1
-    rect m6 -10.82 10.1 -9.18 11.9
-    wire m2 0.3 -10.0 10.1 -10.0 5.93
-    wire m2 0.3 -10.0 5.93 -2.0 5.93
-    pin $det m2 -6.0 5.93
-
-    # bottom plates of C2 and C3 joined on Metal5
-    rect m5 -16.45 -13.8 -15.85 10.9
-    rect m5 -16.45 -13.8 -13.2 -13.2
+    extblock -4.25 [expr {$foot - 0.15}] -0.75 [expr {$out + 0.15}]
 }
 
 lpf_half  1 DET_P
 lpf_half -1 DET_N
 
 frame $lpf_x 0 1 1
-place c1 cap_cmim 0 15.0 w 14.1 l 14.1 guard 0
-rect m5 -1.0 -19.8 1.0 -19.2
-extblock -3.25 -6.08 3.25 6.08
+place c1 cap_cmim 0 15.0 w 9.6 l 9.6 guard 0
+
+# R2 heads: IN_P climbs to the top plate of C1, IN_N to its bottom plate
+set in_y [expr {-9.0 + 3.36}]
+foreach {x} {-1.0 1.0} {
+    cut $x $in_y
+    via 2 $x $in_y
+}
+wire m3 0.3 -1.0 $in_y -1.0 15.0
+via 2 -1.0 15.0
+wire m2 0.3 -1.0 15.0 -6.5 15.0
+top_plate -6.5 15.0 -4.6
+wire m3 0.3 1.0 $in_y 1.0 0.6
+wire m3 0.3 4.0 0.6 4.0 15.0
+via 2 4.0 0.6
+stack 4.0 15.0 3 5
+
+# bottom-plate straps joined below and tied to AVSS
+rect m5 -14.4 -19.0 14.4 -18.4
+stack 14.1 -18.7 4 5
+wire m4 0.3 14.1 -18.7 14.1 72.0
 
 frame 0 0 1 1
-wire m2 0.3 23.0 2.08 [expr {$lpf_x - 4.5}] 2.08
-via 2 23.0 2.08
-wire m4 0.3 23.6 3.0 [expr {$lpf_x + 4.5}] 3.0
-via 3 23.6 3.0
-via 3 [expr {$lpf_x + 4.5}] 3.0
-
-# low-pass substrate plates to the detector's
-set strap [expr {$lpf_x - 16.15}]
-wire m4 0.3 22.0 -41.0 $strap -41.0
-wire m4 0.3 $strap -41.0 $strap -13.5
-stack $strap -13.5 4 5
+wire m2 0.3 35.4 0.0 [expr {$lpf_x - 1.0}] 0.0
+via 2 35.4 0.0
+via 2 [expr {$lpf_x - 1.0}] 0.0
+wire m2 0.3 36.0 0.6 [expr {$lpf_x + 4.0}] 0.6
+via 2 36.0 0.6
+via 2 [expr {$lpf_x + 1.0}] 0.6
+wire m4 0.3 40.0 72.0 [expr {$lpf_x + 14.1}] 72.0
 
 # ------------------------------------------------------------------------------
 # Output
