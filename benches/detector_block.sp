@@ -1,7 +1,7 @@
-* detector_block: Gilbert pair and low-pass against output phase
+* detector_block: Gilbert pair, low-pass and comparator against output phase
 
 *-------------------------------------------------------------------------------
-* detector_block.sp    detector gain, offset, ripple and settling
+* detector_block.sp    detector gain, offset, ripple, settling and kickback
 *-------------------------------------------------------------------------------
 
 * Typical corner as written. For slow, use mos_ss, res_wcs, cap_wcs, -40 C
@@ -11,6 +11,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/gilbert.spice
 .include ../build/xschem/lpf.spice
+.include ../build/xschem/comparator.spice
 .param vdd=1.2 dvdd=1.2
 .option method=gear reltol=1e-4
 
@@ -43,15 +44,22 @@ rqp    qp_src q_p 50
 rqn    qn_src q_n 50
 
 *-------------------------------------------------------------------------------
-* Detector, low-pass and comparator input load
+* Detector, low-pass and comparator
 *-------------------------------------------------------------------------------
 xgila  i_p i_n q_p q_n gil_p gil_n vbn_det vref avdd 0 gilbert
 xgilb  q_p q_n i_p i_n gil_p gil_n vbn_det vref avdd 0 gilbert
 xlpf   gil_p gil_n det_p det_n 0 lpf
 
-* comparator gate in reset, its state while the low-pass settles
-cinp   det_p 0 20f
-cinn   det_n 0 20f
+* The comparator stays in reset until the kickback run switches its clock on
+* (50 MHz, 200 ps edges, behind 50 ohm, strobes at 20, 40 and 60 ns).
+vdvdd  dvdd_src 0        {dvdd}
+rdvdd  dvdd_src dvdd     0.1
+vdeten det_en   0        {dvdd}
+vclkon clkon    0        0
+vclkp  clkp     0        pulse(0 1 20n 200p 200p 9.8n 20n)
+bclk   clk_src  0        v = {dvdd} * v(clkon) * v(clkp)
+rclk   clk_src  clk      50
+xcmp   det_n det_p clk det_en cmp avdd 0 dvdd 0 comparator
 
 .control
 set num_threads=1
@@ -63,6 +71,9 @@ let ripple = 0
 let common = 0
 let supply = 0
 let settle = 0
+let kick = 0
+let kick_peak = 0
+let kick_decay = 0
 let level  = vector(3)
 let angle  = vector(3)
 let angle[0] = 2.5
@@ -137,6 +148,40 @@ while k < count
   let k = k + 1
 end
 
+* ---- comparator kickback at 3.5 GHz ------------------------------------------
+* The same static phase with the clock off and on. The difference is what the
+* comparator's reset and strobe edges leave on the low-pass output: its value
+* just before the strobe at 60 ns is the fixed decision error, and the decay
+* is the time from the reset edge at 50 ns until it stays below 0.03 mV.
+alter vstep pwl = [ 0 0 1 0 ]
+alter vdelta dc = 0.3
+let tstop  = 61n
+tran $&tstep $&tstop 0 $&tstep
+if time[length(time)-1] < tstop*0.999
+  let const.ok = 0
+end
+linearize v(det_p) v(det_n)
+let const.reference = v(det_p) - v(det_n)
+alter vclkon dc = 1
+tran $&tstep $&tstop 0 $&tstep
+if time[length(time)-1] < tstop*0.999
+  let const.ok = 0
+end
+linearize v(det_p) v(det_n)
+let difference = v(det_p) - v(det_n) - const.reference
+let strobe = floor(59.95n/tstep + 0.5)
+let const.kick = abs(difference[strobe])*1000
+let k = floor(50n/tstep + 0.5)
+while k < strobe
+  if abs(difference[k]) > const.kick_peak/1000
+    let const.kick_peak = abs(difference[k])*1000
+  end
+  if abs(difference[k]) > 0.03m
+    let const.kick_decay = (k + 1)*tstep*1e9 - 50
+  end
+  let k = k + 1
+end
+
 if ok
   echo "det_gain_mv_per_deg = $&gain"
   echo "det_offset_mv = $&offset"
@@ -144,6 +189,9 @@ if ok
   echo "det_cm_v = $&common"
   echo "det_settle_ns = $&settle"
   echo "det_supply_ma = $&supply"
+  echo "det_kick_mv = $&kick"
+  echo "det_kick_peak_mv = $&kick_peak"
+  echo "det_kick_decay_ns = $&kick_decay"
 end
 .endc
 

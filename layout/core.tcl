@@ -707,7 +707,7 @@ via 3 -37.0 0
 # R4N, dummy, so each pair is centred on the axis. C1 spans the axis above the
 # row with IN_P on its top plate.
 
-set lpf_x 52.0
+set lpf_x 64.0
 
 proc lpf_half {sx det} {
     global lpf_x
