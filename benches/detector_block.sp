@@ -161,14 +161,15 @@ if time[length(time)-1] < tstop*0.999
   let const.ok = 0
 end
 linearize v(det_p) v(det_n)
-let const.reference = v(det_p) - v(det_n)
+let unclocked = v(det_p) - v(det_n)
+set reference = "$curplot"
 alter vclkon dc = 1
 tran $&tstep $&tstop 0 $&tstep
 if time[length(time)-1] < tstop*0.999
   let const.ok = 0
 end
 linearize v(det_p) v(det_n)
-let difference = v(det_p) - v(det_n) - const.reference
+let difference = v(det_p) - v(det_n) - {$reference}.unclocked
 let strobe = floor(59.95n/tstep + 0.5)
 let const.kick = abs(difference[strobe])*1000
 let k = floor(50n/tstep + 0.5)
