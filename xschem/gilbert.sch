@@ -17,7 +17,7 @@ C {ipin.sym} 0 -520 0 0 {name=p8 lab=VREF}
 C {iopin.sym} 0 -500 0 0 {name=p9 lab=AVDD}
 C {iopin.sym} 0 -480 0 0 {name=p10 lab=AVSS}
 T {OUT_P sits above OUT_N when the SW and GM phases are more than 90 degrees apart} -40 -440 0 0 0.2 0.2 {}
-T {Everything is biased from VBN_DET, so the cell draws nothing while DET_EN is low} -40 -420 0 0 0.2 0.2 {}
+T {Every current is copied from VBN_DET, so the cell turns off when DET_EN falls} -40 -420 0 0 0.2 0.2 {}
 T {port coupling} 200 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=CSP model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 0 {name=l1 lab=SW_P}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 220 1370 0 1 {name=l55 lab=DA}
 C {lab_pin.sym} 180 1400 0 0 {name=l56 lab=GG_P}
 C {lab_pin.sym} 220 1430 0 1 {name=l57 lab=TAIL}
 C {lab_pin.sym} 220 1400 0 1 {name=l58 lab=AVSS}
-T {four 2 um fingers, as the replica} 250 1440 0 0 0.2 0.2 {}
+T {four 2 um fingers} 250 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1400 0 0 {name=MGN l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1370 0 1 {name=l59 lab=DB}
 C {lab_pin.sym} 540 1400 0 0 {name=l60 lab=GG_N}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 2020 1430 0 1 {name=l77 lab=DB}
 C {lab_pin.sym} 2020 1400 0 1 {name=l78 lab=AVSS}
 T {matches} 2050 1440 0 0 0.2 0.2 {}
 T {loads and bleeds} 200 1580 0 0 0.3 0.3 {}
-T {The bleeds carry 30 % of the current, so the loads can be 1.4 times larger for the same drop} 200 1610 0 0 0.2 0.2 {}
+T {The bleeds carry about 30 % of the current on each side, so larger loads give the same drop} 200 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1700 0 0 {name=RLP w=2e-6 l=26.5e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1670 0 0 {name=l79 lab=AVDD}
 C {lab_pin.sym} 200 1730 0 0 {name=l80 lab=OUT_P}

@@ -1,16 +1,16 @@
 # Drawn core
 
-The core holds the polyphase filter, the two port-swapped Gilbert cells and the third-order low-pass, with the ports of spice/core.spice. layout/core.tcl draws it in Magic from the kit's own device generators (rppd, cap_cmim and sg13_lv_nmos) and wires it with painted boxes and the kit's vias. `make layout` writes build/gds/core.gds and the LVS reference build/core_schematic.spice, which is the three leaf netlists and the core subcircuit without its wire estimates. The cell measures 114.2 um by 88.4 um (10,089 um2). doc/core_layout.png is made from the GDS by `make doc/core_layout.png` (scripts/layout_picture.py).
+The core holds the polyphase filter, the two port-swapped Gilbert cells and the four-section low-pass, with the ports of spice/core.spice. layout/core.tcl draws it in Magic from the kit's own device generators (rppd, cap_cmim, sg13_lv_nmos and sg13_lv_pmos) and wires it with painted boxes and the kit's vias. `make layout` writes build/gds/core.gds and the LVS reference build/core_schematic.spice, which is the three leaf netlists and the core subcircuit without its wire loads. The cell measures 155.1 um by 150.4 um (23,324 um2). doc/core_layout.png is made from the GDS by `make doc/core_layout.png` (scripts/layout_picture.py).
 
 ## 1. Floorplan
 
 The filter sits on the left, the detector in the middle and the low-pass on the right, all centred on one horizontal line.
 
-The four filter branches take the quadrants of the filter, I_P top left, Q_N top right, Q_P bottom left and I_N bottom right. Each quadrant is drawn by the same procedure, mirrored in x, in y or in both, so every output node (resistor head, shunt drain, top plate of its capacitor and the via stack between them) has the same wiring. Each pair lies on a diagonal, so the I and Q pairs share one centroid. The driven inputs and VB_PPF run on two trunks at each side of the filter. For the Q branches the schematic names the output as the first (top) plate of CQP and CQN, as for CIP and CIN, so that no output node carries a bottom plate.
+The four filter branches take the quadrants of the filter, I_P top left, Q_N top right, Q_P bottom left and I_N bottom right. Each quadrant is drawn by the same procedure, mirrored in x, in y or in both, so every output node (resistor head, shunt drain, top plate of its capacitor and the via stack between them) has the same wiring. Each pair lies on a diagonal, so the I and Q pairs share one centroid. The driven inputs and VB_PPF run on two trunks at each side of the filter.
 
-Gilbert cell a is drawn above the middle line and cell b is the same drawing turned by 180 degrees. The two rows of coupling capacitors meet at the middle line, so each detector input is one straight TopMetal1 strap joining a switching capacitor of one cell to a transconductor capacitor of the other, I_P and I_N on the left and Q_N and Q_P on the right. Above its capacitors each cell holds its switching quad, transconductor pair, tail, split loads, decoupling capacitor and a row of bias resistor segments, with its supply and bias lines on Metal4 at the outer edge.
+Gilbert cell a is drawn above the middle line and cell b is the same drawing turned by 180 degrees. The two rows of 15 um coupling capacitors meet at the middle line, so each detector input (Q_P, Q_N, I_N and I_P from left to right) is one straight TopMetal1 strap joining a switching capacitor of one cell to a transconductor capacitor of the other. In each cell the switching quad sits over the inner edge of its own two capacitors and the transconductor pair over the inner edge of the other two, side by side, so the common-source nodes DA and DB are short and every gate node leaves its bottom plate on a Metal5 tab next to the devices. The gate bias resistors stand beside the tabs. The tail and its diode sit above the pair, then the bias copy, the two PMOS rows in one n-well and the divider row, with the supply and bias lines on Metal4 at the outer edge. The loads stand at the right of each cell. The outputs of cell b cross to the right on Metal4 and both cells join on two Metal3 columns before the low-pass.
 
-The low-pass halves are mirror images about the low-pass's own vertical axis, with C1 across the axis and GIL_P on its top plate.
+The low-pass halves are mirror images about the low-pass's own vertical axis, with C1 across the axis. It sits 30 um clear of the I_P column: at 12 um its internal nodes coupled about 0.1 fF each to I_P, which put 0.47 mV of f_LO on the comparator input (doc/failures/lpf_lo_coupling.md).
 
 ## 2. Matching
 
@@ -21,13 +21,15 @@ The matched groups and their arrangement are listed in the table below.
 | Filter resistors RIP, RIN, RQP, RQN | 2 by 2, pairs on the diagonals | one rppd at the outer end of each row, on AVSS |
 | Filter shunts MIP to MQN | 2 by 2, pairs on the diagonals | none, mirror images |
 | Filter capacitors CIP to CQN | 2 by 2, pairs on the diagonals | none, mirror images |
-| Switching quad of each cell | two rows of fingers P N N P P N N P, M1/M2 on DA and M3/M4 on DB | one finger at each row end, shorted to the end strip |
+| Switching quad of each cell | two rows of fingers P N N P P N N P P N, M1/M2 on DA and M3/M4 on DB | one finger at each row end, shorted to the end strip |
 | Transconductor pair of each cell | one row P P N N N N P P | one finger at each end, shorted to TAIL |
+| PMOS copies of each cell (MPD, MPR, MPT, MBP, MBN) | two rows of fourteen fingers, bleed drains OP ON .. ON OP over ON OP .. OP ON | none; every row end is a source strip |
 | Loads RLP, RLN of each cell | each split into two w = 1 um halves, P N N P | one rppd at each end, on AVDD |
-| Low-pass R2P, R2N and R3P, R3N | one row R3P R2P R2N R3N about the axis | one rppd at each end, on AVSS |
-| Low-pass C2P, C2N and C3P, C3N | mirror images about the axis | none |
+| Gate bias resistors of each cell | RGN, RGP and RSN, RSP beside their tabs | one rppd at each end |
+| Low-pass R2 to R4 | one row R4P R3P R2P R2N R3N R4N about the axis | one rppd at each end, on AVSS |
+| Low-pass C2 to C4 | mirror images about the axis | none |
 
-The bias resistors of the Gilbert cells (RSP, RSN, RGP, RGN, RDT and RDB, up to 163 um long) are straight segments of about 10 um in one row per cell, with a dummy at each end, joined head to head on Metal1. The kit's folded rppd could not be used (doc/failures/rppd_snake.md).
+The bias resistors of the divider (RST, RSB) and the replica's RX are 12 um segments in one row per cell, joined head to head on Metal1, with a dummy at each end. The kit's folded rppd could not be used (doc/failures/rppd_snake.md).
 
 ## 3. Ports
 
@@ -44,17 +46,17 @@ Every port is labelled on metal in the top cell. The table below gives the layer
 
 ## 4. Verification
 
-The results below come from `signoff run signoff/core.toml` on the extracted layout (capacitance only), 28 s of wall time with -j 2.
+The results below come from `signoff run signoff/core.toml -j 2` at commit 436532d (2026-12-24) on the extracted layout (capacitance only): SIGNOFF PASS, 27.5 s of CPU and 17.9 s of wall time for the whole configuration.
 
-| Check | Result | CPU time | Wall time |
-|---|---|---|---|
-| drc (kit's KLayout deck) | 0 errors | 26 s | 27 s |
-| lvs (Magic and netgen) | match | 2.3 s | 2.2 s |
-| pex | 454 fF of wiring | 2.1 s | 1.9 s |
-| `signoff extract` | match, build/extracted/core.spice | 2.2 s | 2.1 s |
-| `make layout` | GDS and LVS reference | 1.6 s | 1.7 s |
+| Check | Result |
+|---|---|
+| drc (kit's KLayout deck) | 0 errors |
+| lvs (Magic and netgen) | match |
+| pex | 841 fF of wiring in 1022 capacitors; 164 MOS fingers and 90 rppd segments |
+| core_filter_phase | 1.018 to 1.055 deg, at most 2 |
+| fault ppf_plate_trunk | caught, 18.4 to 26.5 deg |
 
-The core's own row, core_filter_phase, takes the I/Q phase error of the filter outputs at codes 32 and 31 on the tune lines and 3.5 GHz, from the core_phase deck (small-signal). The filter is driven through 220 ohm and the input buffer's coupling capacitors, VB_PPF comes from an rppd divider of VREF, the tune lines sit behind 7 kohm, and the first stage of each limiter loads the outputs. The limit is 2.0 degrees, a quarter of the 8 degree trim reach of ppf_span. The table below gives the figure.
+The core's own row, core_filter_phase, takes the I/Q phase error of the filter outputs at codes 32 and 31 on the tune lines and 3.5 GHz, from the core_phase deck (small-signal). The filter is driven through 220 ohm and the input buffer's coupling capacitors, VB_PPF comes from an rppd divider of VREF, the tune lines sit behind 7 kohm, and the first stage of each limiter loads the outputs. The table below gives the figure; the schematic column is the same deck with `--schematic`.
 
 | Corner | Extracted | Schematic |
 |---|---|---|
@@ -62,20 +64,45 @@ The core's own row, core_filter_phase, takes the I/Q phase error of the filter o
 | slow | 1.018 deg | 0.903 deg |
 | fast | 1.055 deg | 0.964 deg |
 
-The schematic column is the same deck with `--schematic`. The extracted capacitance of each filter output is 4.556 to 4.559 fF. The same deck with 2 fF added to both I outputs gives 1.45 degrees at tt, so the phase moves by about 0.2 degree per fF of unequal load on an output pair. Each I input has the capacitance of the matching Q input (3.69 fF for I_P and Q_P, 4.22 fF for I_N and Q_N). The inner columns see 0.5 fF more than the outer ones.
+The filter was not changed, so these match the second build. Each filter output carries 4.6 fF of wiring, and each I input has the capacitance of the matching Q input (6.8 fF for I_P and Q_P, 7.8 fF for I_N and Q_N). The core_phase deck holds the detector off, and its operating point now converges only through ngspice's transient fallback, because the bias copy of each Gilbert cell floats with VBN_DET at AVSS.
 
-The planted fault ppf_plate_trunk (tests/faults/ppf_plate_trunk.patch) sends the bottom plate of CIP to the wrong trunk, where it floats. The core_filter_phase row catches it with 18.4 to 26.5 degrees at the three corners, and LVS reports the unconnected plate as well.
+## 5. Detector gain in the front end
 
-## 5. In the whole circuit
+signoff/ulliq.toml simulates the extracted core in the detector deck (benches/detector.sp: the front end at codes 28 and 36, 0.3 Vpp). The table below gives the gain at commit 436532d; the schematic column takes build/core_schematic.spice, which has no wire loads.
 
-signoff/ulliq.toml lists the core with parasitics "c" in place of ppf, gilbert and lpf, and spice/ulliq_afe.spice no longer includes spice/core.spice, so no wire estimate is added to the extracted core. The block benches that use the Gilbert cell or the low-pass alone (offset and the model's block runs) include their schematics. The detector deck gives the gains below at tt, 0.3 Vpp.
+| Corner | 2.4 GHz | 3.5 GHz | 5.0 GHz | 5.0 GHz, schematic |
+|---|---|---|---|---|
+| tt | 13.49 mV/deg | 12.52 mV/deg | 9.49 mV/deg | 11.19 mV/deg |
+| slow | 14.08 mV/deg | 13.48 mV/deg | 10.24 mV/deg | |
+| fast | 12.68 mV/deg | 11.30 mV/deg | 7.86 mV/deg | 9.63 mV/deg |
+| ff, 85 C, 1.08 V, bcs | 10.09 mV/deg | 9.15 mV/deg | 5.77 mV/deg | 7.26 mV/deg |
 
-| Frequency | Schematic with wire estimates | Extracted core |
+The second build gave 6.45, 5.73 and 3.56 mV/deg at the last crossing (extracted) and 4.55 mV/deg at 5 GHz on its schematic.
+
+The shares of the extracted wiring were found at that crossing and 5 GHz by removing the wiring capacitance of one group of nets from the extracted netlist at a time. The table below lists the gain each removal gives.
+
+| Wiring removed | Second build | This build |
 |---|---|---|
-| 2.4 GHz | 9.21 mV/deg | 9.06 mV/deg |
-| 3.5 GHz | 9.80 mV/deg | 9.21 mV/deg |
-| 5.0 GHz | 8.46 mV/deg | 7.23 mV/deg |
+| none | 3.56 mV/deg | 5.77 mV/deg |
+| gate nodes of both quads and pairs | 4.16 | 6.45 |
+| common-source nodes DA, DB | 4.05 | 6.58 |
+| Gilbert outputs | 3.74 | 6.14 |
+| all of these and TAIL | | 7.21 |
 
-The loss at 5 GHz comes from the wiring of the Gilbert gate nodes (8 to 11 fF against 96 fF coupling capacitors) and of the Gilbert outputs (49 and 53 fF against the 5 fF estimate), which run between the two cells and the low-pass.
+In the second build the switching drive was the larger share. In a schematic run at the same crossing with each gate driven straight from the limiter output (no coupling capacitor, no load on the limiter) the gain rose from 4.41 to 5.84 mV/deg, and to 6.30 and 6.32 mV/deg when the switch or the transconductor drive alone was doubled. The quad's gates sat on VREF over a 0.4 V load drop, so the switches ran near triode at 1.08 V: the same run with the loads alone on a 1.32 V supply gave 16 % more. The tail was in triode at slow (0.14 V of drain voltage). doc/failures/detector_gain_hot_low.md records the target of 6 mV/deg at the crossing, which this build misses.
 
-The extracted core adds 849 coupling capacitors, which fill in ngspice's default sparse matrix. The three detector runs took 1233 s of CPU before and 2850 s after, with the same number of time points, and the matrix factor time of a 10 ns run rose from 6.3 s to 69 s. With the KLU solver the factor time fell to 3.9 s, the three runs took 1211 s, and the waveforms agreed with the sparse solver's to 1e-7. The detector deck uses KLU. The calibration, ripple and swing decks were not changed and were not run.
+The extracted core has 164 MOS fingers against 76 before, and one detector run took 49 to 69 s of CPU (12 runs, -j 2, 768 s), against 44 to 52 s for the second build's core at 5 GHz.
+
+## 6. Low-pass at the comparator
+
+The low-pass has four RC sections (lpf.sch). Seen from DET_P or DET_N with the detector at its operating point, it is 13.2 kohm at tt and 14.4 kohm at slow to the Gilbert outputs, and 52 fF at 1 GHz and 43 fF at 5 GHz (ac run of the schematic, tt and slow, 2026-12-24), to which the comparator adds 19 fF in reset and 81 fF while it evaluates. A larger last capacitor was not used: for the same settling it costs 12 dB of 2 f_LO attenuation at 100 fF and 19 dB at 200 fF (doc/failures/lpf_stiff_output.md).
+
+What decides a decision is the error that the comparator's own edges leave at the next strobe. The detector_block deck drives the detector, low-pass and comparator at a fixed phase with the clock off and on; the table below gives the difference at the strobe, its peak after the reset edge and the time from that edge until it stays below 0.03 mV (schematic, commit 436532d).
+
+| Corner | At the strobe | Peak | Decay to 0.03 mV |
+|---|---|---|---|
+| tt | 0.013 mV | 7.99 mV | 8.7 ns |
+| slow | 0.007 mV | 5.84 mV | 7.6 ns |
+| fast | 0.016 mV | 9.11 mV | 9.2 ns |
+
+The row det_kick holds this at 0.03 mV. The 2 f_LO ripple at the strobe adds to it: in the detector deck on the extracted core it is 0.14 mV peak to peak at slow and 2.4 GHz and 0.075 mV at 3.5 GHz.
