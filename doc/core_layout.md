@@ -91,7 +91,7 @@ The shares of the extracted wiring were found at that crossing and 5 GHz by remo
 
 In the second build the switching drive was the larger share. In a schematic run at the same crossing with each gate driven straight from the limiter output (no coupling capacitor, no load on the limiter) the gain rose from 4.41 to 5.84 mV/deg, and to 6.30 and 6.32 mV/deg when the switch or the transconductor drive alone was doubled. The quad's gates sat on VREF over a 0.4 V load drop, so the switches ran near triode at 1.08 V: the same run with the loads alone on a 1.32 V supply gave 16 % more. The tail was in triode at slow (0.14 V of drain voltage). doc/failures/detector_gain_hot_low.md records the target of 6 mV/deg at the crossing, which this build misses.
 
-The extracted core has 164 MOS fingers against 76 before, and one detector run took 49 to 69 s of CPU (12 runs, -j 2, 768 s), against 44 to 52 s for the second build's core at 5 GHz.
+The extracted core has 164 MOS fingers against 76 before. One detector run at 5 GHz took 64.4 s of CPU at tt and 56.7 s at the crossing (two runs at once, /usr/bin/time), against 51.9 and 43.8 s for the second build's core measured the same way; the twelve runs of the table took 768 s.
 
 ## 6. Low-pass at the comparator
 
