@@ -15,7 +15,7 @@ C {opin.sym} 0 -860 0 0 {name=p6 lab=OUT_N}
 C {iopin.sym} 0 -840 0 0 {name=p7 lab=AVDD}
 C {iopin.sym} 0 -820 0 0 {name=p8 lab=AVSS}
 T {Every gate is fed from VG through 10 kohm. VG comes filtered from bias_gen, so the sources stay off the supply ripple.} -40 -780 0 0 0.2 0.2 {}
-T {Loads drop about 0.75 V: smaller drops leave too little gain for 0.9 Vpp at 5 GHz and 85 C.} -40 -760 0 0 0.2 0.2 {}
+T {Loads drop about 0.8 V at tt: smaller drops leave too little gain for 0.9 Vpp at 5 GHz and 85 C. The tail currents follow bias_gen, about 28 uA/um of tail width at tt.} -40 -760 0 0 0.2 0.2 {}
 T {stage 1} 200 -660 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 240 -560 0 0 {name=C1P model=cap_cmim w=12.1e-6 l=12.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -590 0 0 {name=l1 lab=IN_P}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 1220 -590 0 1 {name=l9 lab=D1N}
 C {lab_pin.sym} 1180 -560 0 0 {name=l10 lab=G1P}
 C {lab_pin.sym} 1220 -530 0 1 {name=l11 lab=S1}
 C {lab_pin.sym} 1220 -560 0 1 {name=l12 lab=AVSS}
-T {about 26 uA/um: wider costs gain at 85 C, narrower costs tail headroom at ss} 1250 -520 0 0 0.2 0.2 {}
+T {about 28 uA/um: wider costs gain at 85 C, narrower costs tail headroom at ss} 1250 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -560 0 0 {name=M1N l=0.13u w=3.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -590 0 1 {name=l13 lab=D1P}
 C {lab_pin.sym} 1420 -560 0 0 {name=l14 lab=G1N}
@@ -50,11 +50,11 @@ C {lab_pin.sym} 1700 -590 0 1 {name=l17 lab=S1}
 C {lab_pin.sym} 1660 -560 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 1700 -530 0 1 {name=l19 lab=AVSS}
 C {lab_pin.sym} 1700 -560 0 1 {name=l20 lab=AVSS}
-T {N=3.5: 0.175 mA from VBN} 1730 -520 0 0 0.2 0.2 {}
+T {0.19 mA at tt} 1730 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 -560 0 0 {name=R1P w=0.5e-6 l=8.14e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -590 0 0 {name=l21 lab=AVDD}
 C {lab_pin.sym} 1920 -530 0 0 {name=l22 lab=D1P}
-T {4.27 kohm: 0.75 V drop} 1950 -520 0 0 0.2 0.2 {}
+T {4.27 kohm: 0.8 V drop} 1950 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 -560 0 0 {name=R1N w=0.5e-6 l=8.14e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 -590 0 0 {name=l23 lab=AVDD}
 C {lab_pin.sym} 2160 -530 0 0 {name=l24 lab=D1N}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1220 -390 0 1 {name=l33 lab=D2N}
 C {lab_pin.sym} 1180 -360 0 0 {name=l34 lab=G2P}
 C {lab_pin.sym} 1220 -330 0 1 {name=l35 lab=S2}
 C {lab_pin.sym} 1220 -360 0 1 {name=l36 lab=AVSS}
-T {about 26 uA/um} 1250 -320 0 0 0.2 0.2 {}
+T {about 28 uA/um} 1250 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -360 0 0 {name=M2N l=0.13u w=3.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -390 0 1 {name=l37 lab=D2P}
 C {lab_pin.sym} 1420 -360 0 0 {name=l38 lab=G2N}
@@ -91,11 +91,11 @@ C {lab_pin.sym} 1700 -390 0 1 {name=l41 lab=S2}
 C {lab_pin.sym} 1660 -360 0 0 {name=l42 lab=VBN}
 C {lab_pin.sym} 1700 -330 0 1 {name=l43 lab=AVSS}
 C {lab_pin.sym} 1700 -360 0 1 {name=l44 lab=AVSS}
-T {N=4: 0.2 mA from VBN} 1730 -320 0 0 0.2 0.2 {}
+T {0.22 mA at tt} 1730 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 -360 0 0 {name=R2P w=0.5e-6 l=7.09e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -390 0 0 {name=l45 lab=AVDD}
 C {lab_pin.sym} 1920 -330 0 0 {name=l46 lab=D2P}
-T {3.74 kohm: 0.75 V drop} 1950 -320 0 0 0.2 0.2 {}
+T {3.74 kohm: 0.8 V drop} 1950 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 -360 0 0 {name=R2N w=0.5e-6 l=7.09e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 -390 0 0 {name=l47 lab=AVDD}
 C {lab_pin.sym} 2160 -330 0 0 {name=l48 lab=D2N}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1220 -190 0 1 {name=l57 lab=D3N}
 C {lab_pin.sym} 1180 -160 0 0 {name=l58 lab=G3P}
 C {lab_pin.sym} 1220 -130 0 1 {name=l59 lab=S3}
 C {lab_pin.sym} 1220 -160 0 1 {name=l60 lab=AVSS}
-T {about 26 uA/um} 1250 -120 0 0 0.2 0.2 {}
+T {about 28 uA/um} 1250 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -160 0 0 {name=M3N l=0.13u w=4.9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -190 0 1 {name=l61 lab=D3P}
 C {lab_pin.sym} 1420 -160 0 0 {name=l62 lab=G3N}
@@ -132,11 +132,11 @@ C {lab_pin.sym} 1700 -190 0 1 {name=l65 lab=S3}
 C {lab_pin.sym} 1660 -160 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 1700 -130 0 1 {name=l67 lab=AVSS}
 C {lab_pin.sym} 1700 -160 0 1 {name=l68 lab=AVSS}
-T {N=5: 0.25 mA from VBN} 1730 -120 0 0 0.2 0.2 {}
+T {0.28 mA at tt} 1730 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 -160 0 0 {name=R3P w=0.5e-6 l=5.61e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -190 0 0 {name=l69 lab=AVDD}
 C {lab_pin.sym} 1920 -130 0 0 {name=l70 lab=D3P}
-T {2.99 kohm: 0.75 V drop} 1950 -120 0 0 0.2 0.2 {}
+T {2.99 kohm: 0.8 V drop} 1950 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 -160 0 0 {name=R3N w=0.5e-6 l=5.61e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 -190 0 0 {name=l71 lab=AVDD}
 C {lab_pin.sym} 2160 -130 0 0 {name=l72 lab=D3N}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1220 10 0 1 {name=l81 lab=D4N}
 C {lab_pin.sym} 1180 40 0 0 {name=l82 lab=G4P}
 C {lab_pin.sym} 1220 70 0 1 {name=l83 lab=S4}
 C {lab_pin.sym} 1220 40 0 1 {name=l84 lab=AVSS}
-T {about 26 uA/um} 1250 80 0 0 0.2 0.2 {}
+T {about 28 uA/um} 1250 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 40 0 0 {name=M4N l=0.13u w=5.9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 10 0 1 {name=l85 lab=D4P}
 C {lab_pin.sym} 1420 40 0 0 {name=l86 lab=G4N}
@@ -173,11 +173,11 @@ C {lab_pin.sym} 1700 10 0 1 {name=l89 lab=S4}
 C {lab_pin.sym} 1660 40 0 0 {name=l90 lab=VBN}
 C {lab_pin.sym} 1700 70 0 1 {name=l91 lab=AVSS}
 C {lab_pin.sym} 1700 40 0 1 {name=l92 lab=AVSS}
-T {N=6: 0.3 mA from VBN} 1730 80 0 0 0.2 0.2 {}
+T {0.34 mA at tt} 1730 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 40 0 0 {name=R4P w=1e-6 l=9.43e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 10 0 0 {name=l93 lab=AVDD}
 C {lab_pin.sym} 1920 70 0 0 {name=l94 lab=D4P}
-T {2.49 kohm: 0.75 V drop} 1950 80 0 0 0.2 0.2 {}
+T {2.49 kohm: 0.8 V drop} 1950 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 40 0 0 {name=R4N w=1e-6 l=9.43e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 10 0 0 {name=l95 lab=AVDD}
 C {lab_pin.sym} 2160 70 0 0 {name=l96 lab=D4N}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1220 210 0 1 {name=l105 lab=D5N}
 C {lab_pin.sym} 1180 240 0 0 {name=l106 lab=G5P}
 C {lab_pin.sym} 1220 270 0 1 {name=l107 lab=S5}
 C {lab_pin.sym} 1220 240 0 1 {name=l108 lab=AVSS}
-T {about 26 uA/um} 1250 280 0 0 0.2 0.2 {}
+T {about 28 uA/um} 1250 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 240 0 0 {name=M5N l=0.13u w=7.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 210 0 1 {name=l109 lab=D5P}
 C {lab_pin.sym} 1420 240 0 0 {name=l110 lab=G5N}
@@ -214,11 +214,11 @@ C {lab_pin.sym} 1700 210 0 1 {name=l113 lab=S5}
 C {lab_pin.sym} 1660 240 0 0 {name=l114 lab=VBN}
 C {lab_pin.sym} 1700 270 0 1 {name=l115 lab=AVSS}
 C {lab_pin.sym} 1700 240 0 1 {name=l116 lab=AVSS}
-T {N=8: 0.4 mA from VBN} 1730 280 0 0 0.2 0.2 {}
+T {0.44 mA at tt} 1730 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 240 0 0 {name=R5P w=1e-6 l=7e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 210 0 0 {name=l117 lab=AVDD}
 C {lab_pin.sym} 1920 270 0 0 {name=l118 lab=D5P}
-T {1.87 kohm: 0.75 V drop} 1950 280 0 0 0.2 0.2 {}
+T {1.87 kohm: 0.8 V drop} 1950 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 240 0 0 {name=R5N w=1e-6 l=7e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 210 0 0 {name=l119 lab=AVDD}
 C {lab_pin.sym} 2160 270 0 0 {name=l120 lab=D5N}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 1220 410 0 1 {name=l129 lab=D6N}
 C {lab_pin.sym} 1180 440 0 0 {name=l130 lab=G6P}
 C {lab_pin.sym} 1220 470 0 1 {name=l131 lab=S6}
 C {lab_pin.sym} 1220 440 0 1 {name=l132 lab=AVSS}
-T {about 26 uA/um} 1250 480 0 0 0.2 0.2 {}
+T {about 28 uA/um} 1250 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 440 0 0 {name=M6N l=0.13u w=9.9u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 410 0 1 {name=l133 lab=D6P}
 C {lab_pin.sym} 1420 440 0 0 {name=l134 lab=G6N}
@@ -255,11 +255,11 @@ C {lab_pin.sym} 1700 410 0 1 {name=l137 lab=S6}
 C {lab_pin.sym} 1660 440 0 0 {name=l138 lab=VBN}
 C {lab_pin.sym} 1700 470 0 1 {name=l139 lab=AVSS}
 C {lab_pin.sym} 1700 440 0 1 {name=l140 lab=AVSS}
-T {N=10: 0.5 mA from VBN} 1730 480 0 0 0.2 0.2 {}
+T {0.56 mA at tt} 1730 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 440 0 0 {name=R6P w=1e-6 l=5.54e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 410 0 0 {name=l141 lab=AVDD}
 C {lab_pin.sym} 1920 470 0 0 {name=l142 lab=D6P}
-T {1.49 kohm: 0.75 V drop} 1950 480 0 0 0.2 0.2 {}
+T {1.49 kohm: 0.8 V drop} 1950 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 440 0 0 {name=R6N w=1e-6 l=5.54e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 410 0 0 {name=l143 lab=AVDD}
 C {lab_pin.sym} 2160 470 0 0 {name=l144 lab=D6N}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 1220 610 0 1 {name=l153 lab=D7N}
 C {lab_pin.sym} 1180 640 0 0 {name=l154 lab=G7P}
 C {lab_pin.sym} 1220 670 0 1 {name=l155 lab=S7}
 C {lab_pin.sym} 1220 640 0 1 {name=l156 lab=AVSS}
-T {about 26 uA/um} 1250 680 0 0 0.2 0.2 {}
+T {about 28 uA/um} 1250 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 640 0 0 {name=M7N l=0.13u w=12.8u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 610 0 1 {name=l157 lab=D7P}
 C {lab_pin.sym} 1420 640 0 0 {name=l158 lab=G7N}
@@ -296,11 +296,11 @@ C {lab_pin.sym} 1700 610 0 1 {name=l161 lab=S7}
 C {lab_pin.sym} 1660 640 0 0 {name=l162 lab=VBN}
 C {lab_pin.sym} 1700 670 0 1 {name=l163 lab=AVSS}
 C {lab_pin.sym} 1700 640 0 1 {name=l164 lab=AVSS}
-T {N=13: 0.65 mA from VBN} 1730 680 0 0 0.2 0.2 {}
+T {0.72 mA at tt} 1730 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 640 0 0 {name=R7P w=1e-6 l=4.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 610 0 0 {name=l165 lab=AVDD}
 C {lab_pin.sym} 1920 670 0 0 {name=l166 lab=D7P}
-T {1.15 kohm: 0.75 V drop} 1950 680 0 0 0.2 0.2 {}
+T {1.15 kohm: 0.8 V drop} 1950 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 640 0 0 {name=R7N w=1e-6 l=4.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 610 0 0 {name=l167 lab=AVDD}
 C {lab_pin.sym} 2160 670 0 0 {name=l168 lab=D7N}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1220 810 0 1 {name=l177 lab=D8N}
 C {lab_pin.sym} 1180 840 0 0 {name=l178 lab=G8P}
 C {lab_pin.sym} 1220 870 0 1 {name=l179 lab=S8}
 C {lab_pin.sym} 1220 840 0 1 {name=l180 lab=AVSS}
-T {about 26 uA/um} 1250 880 0 0 0.2 0.2 {}
+T {about 28 uA/um} 1250 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 840 0 0 {name=M8N l=0.13u w=16.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 810 0 1 {name=l181 lab=D8P}
 C {lab_pin.sym} 1420 840 0 0 {name=l182 lab=G8N}
@@ -337,11 +337,11 @@ C {lab_pin.sym} 1700 810 0 1 {name=l185 lab=S8}
 C {lab_pin.sym} 1660 840 0 0 {name=l186 lab=VBN}
 C {lab_pin.sym} 1700 870 0 1 {name=l187 lab=AVSS}
 C {lab_pin.sym} 1700 840 0 1 {name=l188 lab=AVSS}
-T {N=17: 0.85 mA from VBN} 1730 880 0 0 0.2 0.2 {}
+T {0.97 mA at tt} 1730 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 840 0 0 {name=R8P w=2e-6 l=6.53e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 810 0 0 {name=l189 lab=AVDD}
 C {lab_pin.sym} 1920 870 0 0 {name=l190 lab=D8P}
-T {880 ohm: 0.75 V drop} 1950 880 0 0 0.2 0.2 {}
+T {880 ohm: 0.85 V drop} 1950 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 840 0 0 {name=R8N w=2e-6 l=6.53e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 810 0 0 {name=l191 lab=AVDD}
 C {lab_pin.sym} 2160 870 0 0 {name=l192 lab=D8N}
@@ -361,13 +361,13 @@ C {lab_pin.sym} 720 1070 0 0 {name=l198 lab=G9P}
 C {sg13g2_pr/rppd.sym} 960 1040 0 0 {name=RB9N w=0.5e-6 l=20e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1010 0 0 {name=l199 lab=VG}
 C {lab_pin.sym} 960 1070 0 0 {name=l200 lab=G9N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=M9P l=0.13u w=31.2u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=M9P l=0.13u w=37.8u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1010 0 1 {name=l201 lab=OUT_N}
 C {lab_pin.sym} 1180 1040 0 0 {name=l202 lab=G9P}
 C {lab_pin.sym} 1220 1070 0 1 {name=l203 lab=S9}
 C {lab_pin.sym} 1220 1040 0 1 {name=l204 lab=AVSS}
-T {about 26 uA/um} 1250 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1040 0 0 {name=M9N l=0.13u w=31.2u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 28 uA/um like the other stages; at 33 uA/um this stage set the least tail voltage at slow} 1250 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1040 0 0 {name=M9N l=0.13u w=37.8u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1010 0 1 {name=l205 lab=OUT_P}
 C {lab_pin.sym} 1420 1040 0 0 {name=l206 lab=G9N}
 C {lab_pin.sym} 1460 1070 0 1 {name=l207 lab=S9}
@@ -378,12 +378,12 @@ C {lab_pin.sym} 1700 1010 0 1 {name=l209 lab=S9}
 C {lab_pin.sym} 1660 1040 0 0 {name=l210 lab=VBN}
 C {lab_pin.sym} 1700 1070 0 1 {name=l211 lab=AVSS}
 C {lab_pin.sym} 1700 1040 0 1 {name=l212 lab=AVSS}
-T {N=39: 1.95 mA from VBN} 1730 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 1040 0 0 {name=R9P w=2e-6 l=2.26e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {2.2 mA at tt} 1730 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 1040 0 0 {name=R9P w=2e-6 l=2.4e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1010 0 0 {name=l213 lab=AVDD}
 C {lab_pin.sym} 1920 1070 0 0 {name=l214 lab=OUT_P}
-T {327 ohm: 0.64 V drop} 1950 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2160 1040 0 0 {name=R9N w=2e-6 l=2.26e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {347 ohm: 0.76 V drop, for the swing at ss and -40 C} 1950 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2160 1040 0 0 {name=R9N w=2e-6 l=2.4e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 1010 0 0 {name=l215 lab=AVDD}
 C {lab_pin.sym} 2160 1070 0 0 {name=l216 lab=OUT_N}
 T {matches} 2190 1080 0 0 0.2 0.2 {}

@@ -67,13 +67,13 @@ C {lab_pin.sym} 260 -70 0 1 {name=l25 lab=SP}
 C {lab_pin.sym} 220 -40 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 260 -10 0 1 {name=l27 lab=AVSS}
 C {lab_pin.sym} 260 -40 0 1 {name=l28 lab=AVSS}
-T {N=40: 2 mA from VBN} 290 0 0 0 0.2 0.2 {}
+T {2.3 mA at tt, from VBN} 290 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -40 0 0 {name=MT2 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -70 0 1 {name=l29 lab=SN}
 C {lab_pin.sym} 460 -40 0 0 {name=l30 lab=VBN}
 C {lab_pin.sym} 500 -10 0 1 {name=l31 lab=AVSS}
 C {lab_pin.sym} 500 -40 0 1 {name=l32 lab=AVSS}
-T {N=40: 2 mA} 530 0 0 0 0.2 0.2 {}
+T {2.3 mA} 530 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -40 0 0 {name=COP model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -70 0 0 {name=l33 lab=DP}
 C {lab_pin.sym} 720 -10 0 0 {name=l34 lab=OUT_P}
