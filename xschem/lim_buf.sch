@@ -361,29 +361,29 @@ C {lab_pin.sym} 720 1070 0 0 {name=l198 lab=G9P}
 C {sg13g2_pr/rppd.sym} 960 1040 0 0 {name=RB9N w=0.5e-6 l=20e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1010 0 0 {name=l199 lab=VG}
 C {lab_pin.sym} 960 1070 0 0 {name=l200 lab=G9N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=M9P l=0.13u w=37.8u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=M9P l=0.13u w=34.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1010 0 1 {name=l201 lab=OUT_N}
 C {lab_pin.sym} 1180 1040 0 0 {name=l202 lab=G9P}
 C {lab_pin.sym} 1220 1070 0 1 {name=l203 lab=S9}
 C {lab_pin.sym} 1220 1040 0 1 {name=l204 lab=AVSS}
-T {about 28 uA/um like the other stages; at 33 uA/um this stage set the least tail voltage at slow} 1250 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1040 0 0 {name=M9N l=0.13u w=37.8u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 35 uA/um: wider loads the output, narrower costs tail voltage at slow} 1250 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1040 0 0 {name=M9N l=0.13u w=34.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1010 0 1 {name=l205 lab=OUT_P}
 C {lab_pin.sym} 1420 1040 0 0 {name=l206 lab=G9N}
 C {lab_pin.sym} 1460 1070 0 1 {name=l207 lab=S9}
 C {lab_pin.sym} 1460 1040 0 1 {name=l208 lab=AVSS}
 T {matches} 1490 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=MT9 l=1u w=78u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=MT9 l=1u w=86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1010 0 1 {name=l209 lab=S9}
 C {lab_pin.sym} 1660 1040 0 0 {name=l210 lab=VBN}
 C {lab_pin.sym} 1700 1070 0 1 {name=l211 lab=AVSS}
 C {lab_pin.sym} 1700 1040 0 1 {name=l212 lab=AVSS}
-T {2.2 mA at tt} 1730 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 1040 0 0 {name=R9P w=2e-6 l=2.4e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {2.4 mA at tt: the swing at 5 GHz and ss follows this current into the output capacitance} 1730 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 1040 0 0 {name=R9P w=2e-6 l=2.26e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1010 0 0 {name=l213 lab=AVDD}
 C {lab_pin.sym} 1920 1070 0 0 {name=l214 lab=OUT_P}
-T {347 ohm: 0.76 V drop, for the swing at ss and -40 C} 1950 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2160 1040 0 0 {name=R9N w=2e-6 l=2.4e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+T {327 ohm: 0.79 V drop} 1950 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2160 1040 0 0 {name=R9N w=2e-6 l=2.26e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 1010 0 0 {name=l215 lab=AVDD}
 C {lab_pin.sym} 2160 1070 0 0 {name=l216 lab=OUT_N}
 T {matches} 2190 1080 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-# Open finding: limiter tails below 0.25 V at slow while the swing holds at 85 C
+# Failure: limiter tails below 0.25 V at slow while the swing holds at 85 C
 
 ## 1. What was seen
 
@@ -26,3 +26,20 @@ The table below lists the points tried, each as the smaller limiter swing at fas
 | ten stages, 1.6 times wider | 0.85 times | 0.83 Vpp | 0.253 V |
 
 The design keeps the fifth row with the pull-down, because the lim_swing row is met and the whole-circuit swing at ff, 85 C and 1.08 V has no margin. With the pull-down, a load drop of 0.85 times the first build's gave 0.238 V of tail at slow and 0.78 Vpp at fast and 85 C, so the trade has not moved. The tail_drain row stays unmet at slow. Ways left are a tenth stage with more current (about 0.9 mA more a limiter and nine more devices each, and more delay to modulate), or stage gains at 85 C raised by inductive peaking, which the architecture does not include.
+
+## 4. Outcome
+
+The trade above belonged to the bias, whose tail current followed IBIAS through fixed mirrors and whose gate bias followed AVDD. bias_gen now sets the tails from (VD3 - VGS) over an rppd, so I times R_load follows no resistor corner, runs low at ss and -40 C and rises with temperature, and it biases every gate from a pair replica on a VREF-derived level, so the tails keep their drain voltage as the pairs' VGS moves. The last limiter stage is widened to the others' current density and its load is 347 ohm. No tenth stage was needed.
+
+The table below gives the figures of that design (schematic, 2026-12-24; S from the bias_gen_scale deck, 1.0 being the second build at tt).
+
+| Corner | S | Least tail, 2.4 GHz, 0.6 Vpp | lim_swing, -40 C / 85 C |
+|---|---|---|---|
+| slow | 0.818 | 0.299 V | 0.945 / 0.974 Vpp |
+| ss_bcs | 0.806 | 0.287 V | 1.026 / 1.005 Vpp |
+| ff_hot_low | 1.100 | 0.254 V | 1.127 / 1.032 Vpp |
+| tt | 1.010 | 0.320 V | 1.120 / 1.179 Vpp |
+| fast | 1.164 | 0.304 V | 1.350 / 1.451 Vpp |
+
+The tail_drain row is met at every corner and crossing, the least figure being 0.254 V at ff_hot_low, and the whole circuit held at code 32 gives 0.953 Vpp at ff_hot_low (swing deck, extracted core).
+
