@@ -17,3 +17,7 @@ The load is about 165 ohm (0.33 V drop) and the degeneration about 150 ohm, so t
 The driven inputs carry 28 mVpp of common-mode ripple, almost all of the supply's, because the 1.8 pF couplings and the 4.2 kohm bias resistors pass 100 MHz whole. The I-path shunts see it on source and drain with a quiet gate. In a test run of the buffer with the 165 ohm load (80 um pairs, 200 ohm of degeneration) and TUNE_I driven by an ideal copy of that common mode, I fell from 0.23 to 0.06 degree at tt and from 0.18 to 0.12 degree at slow, and Q from 0.16 to 0.10 and from 0.21 to 0.15. With the 210 ohm load the same test raised I instead, because there the shunts' modulation cancelled part of the drive's own. So the mechanism is now worth about 0.15 degree on I.
 
 No mend is built. A cap_cmim from the common mode of the driven inputs to TUNE_I large enough to carry the ripple (about 1 pF against the 110 fF on the line) puts a 17 ns time constant on the tune line behind the DAC's 17 kohm, against the 8 ns settling row. Taking the common mode from the midpoint of the two bias resistors needs a new node in the filter, which is part of the drawn core.
+
+## 5. With the replica gate bias
+
+With the replica gate bias (VG 1.03 V at tt and 1.05 V at slow), the front end gives 0.241 degree at tt and 0.235 degree at slow (frontend_ripple, schematic, 2026-12-24), against 0.242 and 0.195 degree before. The slow figure rose with VG, which the limiter tails at slow need. The row stays unmet.

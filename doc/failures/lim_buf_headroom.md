@@ -29,17 +29,16 @@ The design keeps the fifth row with the pull-down, because the lim_swing row is 
 
 ## 4. Outcome
 
-The trade above belonged to the bias, whose tail current followed IBIAS through fixed mirrors and whose gate bias followed AVDD. bias_gen now sets the tails from (VD3 - VGS) over an rppd, so I times R_load follows no resistor corner, runs low at ss and -40 C and rises with temperature, and it biases every gate from a pair replica on a VREF-derived level, so the tails keep their drain voltage as the pairs' VGS moves. The last limiter stage is widened to the others' current density and its load is 347 ohm. No tenth stage was needed.
+The trade above belonged to the bias, whose tail current followed IBIAS through fixed mirrors and whose gate bias followed AVDD. bias_gen now sets the tails from (VD3 - VGS) over an rppd, so I times R_load follows no resistor corner, runs low at ss and -40 C and rises with temperature, and it biases every gate from a pair replica on a VREF-derived level, so the tails keep their drain voltage as the pairs' VGS moves. The last limiter stage carries 2.4 mA at tt (86 um tail, 34.4 um pair) for the whole circuit's swing at slow. No tenth stage was needed.
 
-The table below gives the figures of that design (schematic, 2026-12-24; S from the bias_gen_scale deck, 1.0 being the second build at tt).
+The table below gives the figures of that design (schematic, commit of this note, 2026-12-24; S from the bias_gen_scale deck, 1.0 being the second build at tt).
 
 | Corner | S | Least tail, 2.4 GHz, 0.6 Vpp | lim_swing, -40 C / 85 C |
 |---|---|---|---|
-| slow | 0.818 | 0.299 V | 0.945 / 0.974 Vpp |
-| ss_bcs | 0.806 | 0.287 V | 1.026 / 1.005 Vpp |
-| ff_hot_low | 1.100 | 0.254 V | 1.127 / 1.032 Vpp |
-| tt | 1.010 | 0.320 V | 1.120 / 1.179 Vpp |
-| fast | 1.164 | 0.304 V | 1.350 / 1.451 Vpp |
+| slow | 0.826 | 0.284 V | 1.007 / 1.020 Vpp |
+| ss_bcs | 0.814 | 0.272 V | 1.086 / 1.044 Vpp |
+| ff_hot_low | 1.109 | 0.252 V | 1.169 / 1.058 Vpp |
+| tt | 1.020 | 0.312 V | 1.187 / 1.229 Vpp |
+| fast | 1.174 | 0.292 V | 1.431 / 1.507 Vpp |
 
-The tail_drain row is met at every corner and crossing, the least figure being 0.254 V at ff_hot_low, and the whole circuit held at code 32 gives 0.953 Vpp at ff_hot_low (swing deck, extracted core).
-
+The tail_drain row is met at every corner and crossing, the least figure being 0.252 V at ff_hot_low.

@@ -10,4 +10,4 @@ The last stage's pair ran at 31 uA/um against about 26 uA/um in the others, so i
 
 ## 3. Fix
 
-The last stage's pair is 37.8 um wide (18 fingers), the density of the others. The least tail voltage at slow rose to 0.261 V with that bias; the swing at ff_hot_low fell by about 3 %.
+A 37.8 um pair (the others' density) raised the least tail voltage at slow to 0.261 V but took about 3 % of the 5 GHz swing, because the pair's drains load the output. The pair is 34.4 um with the larger last-stage tail of the swing note (bias_cold_swing), and the gate bias at slow is higher, so the least tail voltage at slow is the figure of the datasheet table in lim_buf_headroom.

@@ -17,3 +17,7 @@ Test runs of the limiter with ideal parts showed three further paths, all of whi
 ## 3. Fix
 
 The gates of lim_buf and lo_inbuf now share VG from bias_gen, 0.4 AVDD plus 0.6 VREF, filtered with 68 ns (10 kohm and 6.8 pF), so no gate bias follows the ripple. A small NMOS with its gate at VREF/2 pulls VG down where the devices are fast and hot, so VG is 1.026 V at slow, 1.034 V at tt and 1.002 V at fast, against 0.94, 1.04 and 1.15 V before. The pairs are 1.25 times wider, so the limiter tails sit near 0.29 V at rest at slow. VBN carries 9.6 pF of cap_cmim. The limiters alone now give 0.40 degree at tt and 0.58 degree at slow (lim_buf_ripple deck, schematic), against a budget of 0.3 degree each. The headroom left at slow is the subject of the limiter headroom note.
+
+## 4. With the replica gate bias
+
+With the V/R tail reference and the replica gate bias of bias_gen, the limiters alone give 0.378 degree at tt and 0.327 degree at slow (lim_buf_ripple, schematic, 2026-12-24), against 0.347 and 0.484 degree before. The slow figure fell because the tails there now rest near 0.3 V. At tt the figure follows VG closely (0.579 degree at 0.98 V, 0.358 degree at 1.03 V, same deck), because a tail nearer its triode edge passes the ripple on its source into the stage current, and VG at tt is held at 1.03 V by the tail copy in the VT divider. The row stays unmet at both corners.
