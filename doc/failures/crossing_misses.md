@@ -20,3 +20,7 @@ The limiter's swing is its tail current times an rppd load. The tail current is 
 ## 3. Fix
 
 Not built. A bias_gen output that sets the CML tail currents from VREF across an rppd of the load's kind would hold the swing over the passives, and would lower the load drop at wcs, where tail_drain is short. That changes every CML stage at every corner and needs the whole sign-off run again, so the misses stand in signoff/pending under crossings keys. The span and ripple misses were not worked on.
+
+## 4. The CML rows since the bias change
+
+With the V/R tail reference and the replica gate bias of bias_gen (lim_buf_headroom, section 4), lim_swing is met at every crossing at -40 and 85 C (least 1.007 Vpp, slow at -40 C; 1.058 Vpp at ff_hot_low and 85 C), tail_drain at every crossing (least 0.252 V, ff_hot_low), and lim_imbalance_5g at every crossing (least margin 0.256 dB at ff_hot_low, against 0.766 dB before), all from the schematic on 2026-12-24. The whole circuit held at code 32 gives 0.990 Vpp at ff_hot_low and 85 C (swing deck, extracted core, same day).
