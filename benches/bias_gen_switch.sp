@@ -68,13 +68,26 @@ echo "bias_vg_kick_mv = $&vg_kick_mv"
 echo "bias_vb_ppf_kick_mv = $&vb_ppf_kick_mv"
 echo "bias_det_on_ns = $&det_on_ns"
 echo "bias_vbn_det_off_v = $&det_off"
+set vg_op = "$&vg_0"
+set vbn_op = "$&vbn_0"
 
-* VB_PPF after VREF is applied, as after power-up with RST_N held low
+* VB_PPF and the CML bias after VREF is applied, as after power-up with RST_N
+* held low. VG charges its 6.8 pF from the replica's 9 uA, so the run is long.
 alter @vvref[pwl] = [ 0 0 0.2n 1.0 ]
-tran 100p 400n 0 100p
-meas tran ppf_end  find v(vb_ppf) at=399n
+tran 100p 3u 0 1n
+meas tran ppf_end  find v(vb_ppf) at=2999n
 meas tran ppf_in   when v(vb_ppf)=ppf_end-1m rise=1
+meas tran vg_end   find v(vg) at=2999n
+meas tran vbn_end  find v(vbn) at=2999n
+meas tran vg_in    when v(vg)=vg_end-2m rise=1
+meas tran vbn_in   when v(vbn)=vbn_end+2m fall=last
 let ppf_settle_ns = 1e9 * ppf_in
+let cml_settle_ns = 1e9 * max(vg_in, vbn_in)
+let vg_settle_ns = 1e9 * vg_in
+let cml_start_error_mv = 1e3 * max(abs(vg_end - $vg_op), abs(vbn_end - $vbn_op))
 echo "bias_vb_ppf_settle_ns = $&ppf_settle_ns"
+echo "bias_cml_settle_ns = $&cml_settle_ns"
+echo "bias_vg_settle_ns = $&vg_settle_ns"
+echo "bias_cml_start_error_mv = $&cml_start_error_mv"
 .endc
 .end

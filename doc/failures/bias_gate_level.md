@@ -18,4 +18,4 @@ With the replica current flowing into a divider, VT rises with the tail current,
 
 ## 3. Fix
 
-MVTS draws a copy of the tail current, about 1.5 times the replica's, out of VT, and the divider is 0.44 VREF behind 15 kohm, so VT falls where the tails carry most current. VG is 1.03 V at tt, 1.05 V at slow, where MPGB runs out of headroom, and 0.92 V at ff_hot_low. The limiters' ripple at tt stays above its share (lim_buf_ripple note).
+MVTS draws 1.75 times the replica current, a copy of the reference, out of VT, and the divider is 0.48 VREF behind 15 kohm, so VT falls where the tails carry most current. VG is 1.02 V at tt, 1.04 V at slow, where MPGB runs out of headroom, and 0.93 V at ff_hot_low. The limiters' ripple at tt stays above its share (lim_buf_ripple note).

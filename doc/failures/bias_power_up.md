@@ -1,0 +1,13 @@
+# Failure: the gate bias could power up into a wrong state
+
+## 1. What was seen
+
+With the tail copy MVTS driven from VBN, a power-up of VREF from 0 V (bias_gen_switch, second transient, tt, schematic, 2026-12-24) left VBN at 1.05 V and VG at 0.60 V after 400 ns, against 0.64 V and 1.03 V at the operating point, and neither was moving toward it.
+
+## 2. Cause
+
+VBN, MVTS, VT, VG, MTCAS and VBN formed a loop with positive gain. With VG low, MTCAS cannot pass MPTAIL's current, so VBM and VBN rise, MVTS pulls VT down and VG stays low.
+
+## 3. Fix
+
+MVTS mirrors MNSK, fed by MPSK from the reference's PMOS diode, so VG no longer depends on VBN. The same transient now reaches the operating point within 0.1 mV; VG takes about 2 us to settle, because the replica's 9 uA charges CVG (bias_gen_switch prints bias_cml_settle_ns). The bias has no state without current while VREF is present, so it needs no start-up bench.
