@@ -2,7 +2,7 @@
 
 ## 1. What was seen
 
-With the tail copy MVTS driven from VBN, a power-up of VREF from 0 V (bias_gen_switch, second transient, tt, schematic, 2026-12-24) left VBN at 1.05 V and VG at 0.60 V after 400 ns, against 0.64 V and 1.03 V at the operating point, and neither was moving toward it.
+With the tail copy MVTS driven from VBN, a power-up of VREF from 0 V (bias_gen_switch, second transient, tt, schematic, 2026-12-24) left VBN at 1.05 V and VG at 0.60 V after 400 ns, against 0.64 V and 1.03 V at the operating point, and VBN was still rising.
 
 ## 2. Cause
 
