@@ -10,4 +10,4 @@ lim_buf_swing reads the peak-to-peak waveform, while the swing row reads twice t
 
 ## 3. Fix
 
-The last stage's tail is 86 um (2.4 mA at tt) and its pair 34.4 um, RREF is 44 kohm (S 0.826 at slow), and the widening of the last pair to 37.8 um, which took about 3 % of the swing, was given back in part. The whole circuit gives 0.837 and 0.823 Vpp at slow (-40 and 85 C). Each limiter now draws 6.23 mA at tt, above the plan's 6 mA.
+The last stage's tail is 86 um (2.4 mA at tt) and its pair 34.4 um, RREF is 44 kohm (S 0.826 at slow), and the widening of the last pair to 37.8 um, which took about 3 % of the swing, was given back in part. The whole circuit gives 0.841 and 0.826 Vpp at slow (-40 and 85 C). Each limiter now draws 6.23 mA at tt, above the plan's 6 mA.

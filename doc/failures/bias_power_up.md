@@ -10,4 +10,4 @@ VBN, MVTS, VT, VG, MTCAS and VBN formed a loop with positive gain. With VG low, 
 
 ## 3. Fix
 
-MVTS mirrors MNSK, fed by MPSK from the reference's PMOS diode, so VG no longer depends on VBN. The same transient now reaches the operating point within 0.1 mV; VG takes about 2 us to settle, because the replica's 9 uA charges CVG (bias_gen_switch prints bias_cml_settle_ns). The bias has no state without current while VREF is present, so it needs no start-up bench.
+MVTS mirrors MNSK, fed by MPSK from the reference's PMOS diode, so VG no longer depends on VBN. The same transient now ends within 0.31 mV of the operating point at every corner and crossing; VG takes 1.3 to 2.3 us to settle, because the replica's 9 uA charges CVG (bias_gen_switch prints bias_cml_settle_ns). The bias has no state without current while VREF is present, so it needs no start-up bench.

@@ -23,4 +23,4 @@ Not built. A bias_gen output that sets the CML tail currents from VREF across an
 
 ## 4. The CML rows since the bias change
 
-With the V/R tail reference and the replica gate bias of bias_gen (lim_buf_headroom, section 4), lim_swing is met at every crossing at -40 and 85 C (least 1.007 Vpp, slow at -40 C; 1.058 Vpp at ff_hot_low and 85 C), tail_drain at every crossing (least 0.252 V, ff_hot_low), and lim_imbalance_5g at every crossing (least margin 0.256 dB at ff_hot_low, against 0.766 dB before), all from the schematic on 2026-12-24. The whole circuit held at code 32 gives 0.990 Vpp at ff_hot_low and 85 C (swing deck, extracted core, same day).
+With the V/R tail reference and the replica gate bias of bias_gen (lim_buf_headroom, section 4), lim_swing is met at every crossing at -40 and 85 C (least 1.012 Vpp, ss at -40 C; 1.032 Vpp at ff_hot_low and 85 C), tail_drain at every crossing (least 0.257 V, ff_hot_low), and lim_imbalance_5g at every crossing (worst 0.282 dB at ff_hot_low, against 0.766 dB before), all from the schematic on 2026-12-24. The whole circuit held at code 32 gives 0.967 Vpp at ff_hot_low and 85 C (swing deck, extracted core, same day).

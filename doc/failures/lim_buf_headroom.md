@@ -35,10 +35,10 @@ The table below gives the figures of that design (schematic, commit of this note
 
 | Corner | S | Least tail, 2.4 GHz, 0.6 Vpp | lim_swing, -40 C / 85 C |
 |---|---|---|---|
-| slow | 0.826 | 0.284 V | 1.007 / 1.020 Vpp |
-| ss_bcs | 0.814 | 0.272 V | 1.086 / 1.044 Vpp |
-| ff_hot_low | 1.109 | 0.252 V | 1.169 / 1.058 Vpp |
-| tt | 1.020 | 0.312 V | 1.187 / 1.229 Vpp |
-| fast | 1.174 | 0.292 V | 1.431 / 1.507 Vpp |
+| slow | 0.826 | 0.278 V | 1.012 / 1.024 Vpp |
+| ss_bcs | 0.813 | 0.268 V | 1.090 / 1.043 Vpp |
+| ff_hot_low | 1.112 | 0.257 V | 1.180 / 1.032 Vpp |
+| tt | 1.019 | 0.305 V | 1.202 / 1.229 Vpp |
+| fast | 1.177 | 0.299 V | 1.439 / 1.493 Vpp |
 
-The tail_drain row is met at every corner and crossing, the least figure being 0.252 V at ff_hot_low.
+The tail_drain row is met at every corner and crossing, the least figure being 0.257 V at ff_hot_low.
