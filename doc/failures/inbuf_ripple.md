@@ -20,4 +20,4 @@ No mend is built. A cap_cmim from the common mode of the driven inputs to TUNE_I
 
 ## 5. With the replica gate bias
 
-With the replica gate bias (VG 1.03 V at tt and 1.05 V at slow), the front end gives 0.241 degree at tt and 0.235 degree at slow (frontend_ripple, schematic, 2026-12-24), against 0.242 and 0.195 degree before. The slow figure rose with VG, which the limiter tails at slow need. The row stays unmet.
+With the replica gate bias (VG 1.02 V at tt and 1.04 V at slow), the front end gives 0.244 degree at tt and 0.237 degree at slow (frontend_ripple, schematic, 2026-12-24), against 0.242 and 0.195 degree before. The slow figure rose with VG, which the limiter tails at slow need. The row stays unmet.

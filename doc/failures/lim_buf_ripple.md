@@ -20,4 +20,4 @@ The gates of lim_buf and lo_inbuf now share VG from bias_gen, 0.4 AVDD plus 0.6 
 
 ## 4. With the replica gate bias
 
-With the V/R tail reference and the replica gate bias of bias_gen, the limiters alone give 0.378 degree at tt and 0.327 degree at slow (lim_buf_ripple, schematic, 2026-12-24), against 0.347 and 0.484 degree before. The slow figure fell because the tails there now rest near 0.3 V. At tt the figure follows VG closely (0.579 degree at 0.98 V, 0.358 degree at 1.03 V, same deck), because a tail nearer its triode edge passes the ripple on its source into the stage current, and VG at tt is held at 1.03 V by the tail copy in the VT divider. The row stays unmet at both corners.
+With the V/R tail reference and the replica gate bias of bias_gen, the limiters alone give 0.420 degree at tt and 0.337 degree at slow (lim_buf_ripple, schematic, 2026-12-24), against 0.347 and 0.484 degree before. The slow figure fell because the tails there now rest near 0.3 V. At tt the figure follows VG closely (0.579 degree at 0.98 V, 0.358 degree at 1.03 V, same deck), because a tail nearer its triode edge passes the ripple on its source into the stage current, and VG at tt is 1.02 V, a compromise with the limiters' imbalance at ff, 85 C and 1.08 V, which needs VG near 0.93 V there. The row stays unmet at both corners.
