@@ -12,7 +12,7 @@ comparator_noise: input noise of the comparator, an estimate from .noise
 * noise is the density times the square root of 1/(2 T). The latch noise after
 * the integration, divided by the pair's gain, is left out.
 
-.param vdd=1.2 dvdd=1.2 cmp_cm=0.72
+.param vdd=1.2 dvdd=1.2 cmp_cm=0.73
 .csparam logic={dvdd}
 .option method=gear reltol=1e-4
 

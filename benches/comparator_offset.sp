@@ -5,13 +5,13 @@
 *-------------------------------------------------------------------------------
 
 * Typical corner as written. For slow, use mos_ss, res_wcs, cap_wcs, -40 C,
-* 1.08 V on both supplies and cmp_cm=0.56; for fast, mos_ff, res_bcs,
+* 1.08 V on both supplies and cmp_cm=0.60; for fast, mos_ff, res_bcs,
 * cap_bcs, 85 C, 1.32 V and cmp_cm=0.88. signoff replaces these lines.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/comparator.spice
-.param vdd=1.2 dvdd=1.2 cmp_cm=0.72
+.param vdd=1.2 dvdd=1.2 cmp_cm=0.73
 .param input=0
 .option method=gear reltol=1e-4
 
@@ -30,18 +30,18 @@ ren   en_src   det_en 50
 *-------------------------------------------------------------------------------
 * DC input behind the last two low-pass sections
 *-------------------------------------------------------------------------------
-* The low-pass output common mode is cmp_cm (0.72 V at tt, 0.56 at slow,
-* 0.88 at fast, offset deck). input is the differential voltage in mV.
+* The low-pass output common mode is cmp_cm (0.73 V at tt, 0.60 at slow,
+* 0.88 at fast, detector_block deck). input is the differential voltage in mV.
 vdp   inp_src 0    {cmp_cm + input / 2000}
 vdn   inn_src 0    {cmp_cm - input / 2000}
-rmidp inp_src midp 2k
-rmidn inn_src midn 2k
-cmidp midp    0    200f
-cmidn midn    0    200f
-rinp  midp    inp  6k
-rinn  midn    inn  6k
-cinp  inp     0    80f
-cinn  inn     0    80f
+rmidp inp_src midp 2.4k
+rmidn inn_src midn 2.4k
+cmidp midp    0    72f
+cmidn midn    0    72f
+rinp  midp    inp  8.4k
+rinn  midn    inn  8.4k
+cinp  inp     0    40f
+cinn  inn     0    40f
 
 xdut  inp inn clk det_en out avdd 0 dvdd 0 comparator
 cout  out 0 10f

@@ -10,6 +10,7 @@ lim_buf_swing: limiter output swing behind lo_inbuf and ppf
 .include ../build/xschem/lo_inbuf.spice
 .include ../build/xschem/ppf.spice
 .include ../build/xschem/lim_buf.spice
+.include ../build/xschem/gilbert.spice
 
 .param flo=5e9 alo=0.3
 .csparam flo={flo}
@@ -20,7 +21,7 @@ rsup   avdd_s  avdd   0.1
 vref   vref_s  0      1.0
 rref   vref_s  vref   50
 iibias 0       ibias  50u
-vdet   det_en  0      0
+vdet   det_en  0      {vdd}
 xbias  ibias vref det_en vbn vbn_det vb_ppf vg avdd 0 bias_gen
 vtune  tune    0      0.75
 vsw    vsw_s   0      0.6
@@ -38,18 +39,22 @@ xppf   drv_p drv_n vb_ppf tune tune oi_p oi_n oq_p oq_n 0 ppf
 xlimi  oi_p oi_n vbn vg i_p i_n avdd 0 lim_buf
 xlimq  oq_p oq_n vbn vg q_p q_n avdd 0 lim_buf
 
-* switch gates, wiring and detector per phase
+* switch gates and wiring per phase
 .subckt phase_load g vsw
 xsw1   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
 xsw2   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
 rds    ds vsw   25
-cwire  g  0     20f
-cdet   g  0     30f
+cwire  g  0     35f
 .ends
 xlip   i_p vsw phase_load
 xlin   i_n vsw phase_load
 xlqp   q_p vsw phase_load
 xlqn   q_n vsw phase_load
+
+* detector, on as during the search, with the low-pass's first capacitor
+xgila  i_p i_n q_p q_n gil_p gil_n vbn_det vref avdd 0 gilbert
+xgilb  q_p q_n i_p i_n gil_p gil_n vbn_det vref avdd 0 gilbert
+cgil   gil_p gil_n 140f
 
 .control
 set num_threads=1

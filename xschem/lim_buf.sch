@@ -15,7 +15,7 @@ C {opin.sym} 0 -860 0 0 {name=p6 lab=OUT_N}
 C {iopin.sym} 0 -840 0 0 {name=p7 lab=AVDD}
 C {iopin.sym} 0 -820 0 0 {name=p8 lab=AVSS}
 T {Every gate is fed from VG through 10 kohm. VG comes filtered from bias_gen, so the sources stay off the supply ripple.} -40 -780 0 0 0.2 0.2 {}
-T {Loads drop about 0.8 V at tt: smaller drops leave too little gain for 0.9 Vpp at 5 GHz and 85 C. The tail currents follow bias_gen, about 28 uA/um of tail width at tt.} -40 -760 0 0 0.2 0.2 {}
+T {Loads drop about 0.85 V at tt: smaller drops leave too little gain for 0.9 Vpp at 5 GHz and 85 C. The tail currents follow bias_gen, about 28 uA/um of tail width at tt. Every tail is 6 % wider than the first cut of this bias, so that the whole circuit keeps 0.8 Vpp at ss and 5 GHz with the detector as load.} -40 -760 0 0 0.2 0.2 {}
 T {stage 1} 200 -660 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 240 -560 0 0 {name=C1P model=cap_cmim w=12.1e-6 l=12.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -590 0 0 {name=l1 lab=IN_P}
@@ -45,16 +45,16 @@ C {lab_pin.sym} 1420 -560 0 0 {name=l14 lab=G1N}
 C {lab_pin.sym} 1460 -530 0 1 {name=l15 lab=S1}
 C {lab_pin.sym} 1460 -560 0 1 {name=l16 lab=AVSS}
 T {matches} 1490 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -560 0 0 {name=MT1 l=1u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -560 0 0 {name=MT1 l=1u w=7.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -590 0 1 {name=l17 lab=S1}
 C {lab_pin.sym} 1660 -560 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 1700 -530 0 1 {name=l19 lab=AVSS}
 C {lab_pin.sym} 1700 -560 0 1 {name=l20 lab=AVSS}
-T {0.19 mA at tt} 1730 -520 0 0 0.2 0.2 {}
+T {0.20 mA at tt} 1730 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 -560 0 0 {name=R1P w=0.5e-6 l=8.14e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -590 0 0 {name=l21 lab=AVDD}
 C {lab_pin.sym} 1920 -530 0 0 {name=l22 lab=D1P}
-T {4.27 kohm: 0.8 V drop} 1950 -520 0 0 0.2 0.2 {}
+T {4.27 kohm: 0.85 V drop} 1950 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 -560 0 0 {name=R1N w=0.5e-6 l=8.14e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 -590 0 0 {name=l23 lab=AVDD}
 C {lab_pin.sym} 2160 -530 0 0 {name=l24 lab=D1N}
@@ -86,16 +86,16 @@ C {lab_pin.sym} 1420 -360 0 0 {name=l38 lab=G2N}
 C {lab_pin.sym} 1460 -330 0 1 {name=l39 lab=S2}
 C {lab_pin.sym} 1460 -360 0 1 {name=l40 lab=AVSS}
 T {matches} 1490 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -360 0 0 {name=MT2 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -360 0 0 {name=MT2 l=1u w=8.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -390 0 1 {name=l41 lab=S2}
 C {lab_pin.sym} 1660 -360 0 0 {name=l42 lab=VBN}
 C {lab_pin.sym} 1700 -330 0 1 {name=l43 lab=AVSS}
 C {lab_pin.sym} 1700 -360 0 1 {name=l44 lab=AVSS}
-T {0.22 mA at tt} 1730 -320 0 0 0.2 0.2 {}
+T {0.23 mA at tt} 1730 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 -360 0 0 {name=R2P w=0.5e-6 l=7.09e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -390 0 0 {name=l45 lab=AVDD}
 C {lab_pin.sym} 1920 -330 0 0 {name=l46 lab=D2P}
-T {3.74 kohm: 0.8 V drop} 1950 -320 0 0 0.2 0.2 {}
+T {3.74 kohm: 0.85 V drop} 1950 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 -360 0 0 {name=R2N w=0.5e-6 l=7.09e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 -390 0 0 {name=l47 lab=AVDD}
 C {lab_pin.sym} 2160 -330 0 0 {name=l48 lab=D2N}
@@ -127,16 +127,16 @@ C {lab_pin.sym} 1420 -160 0 0 {name=l62 lab=G3N}
 C {lab_pin.sym} 1460 -130 0 1 {name=l63 lab=S3}
 C {lab_pin.sym} 1460 -160 0 1 {name=l64 lab=AVSS}
 T {matches} 1490 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -160 0 0 {name=MT3 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -160 0 0 {name=MT3 l=1u w=10.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -190 0 1 {name=l65 lab=S3}
 C {lab_pin.sym} 1660 -160 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 1700 -130 0 1 {name=l67 lab=AVSS}
 C {lab_pin.sym} 1700 -160 0 1 {name=l68 lab=AVSS}
-T {0.28 mA at tt} 1730 -120 0 0 0.2 0.2 {}
+T {0.30 mA at tt} 1730 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 -160 0 0 {name=R3P w=0.5e-6 l=5.61e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -190 0 0 {name=l69 lab=AVDD}
 C {lab_pin.sym} 1920 -130 0 0 {name=l70 lab=D3P}
-T {2.99 kohm: 0.8 V drop} 1950 -120 0 0 0.2 0.2 {}
+T {2.99 kohm: 0.85 V drop} 1950 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 -160 0 0 {name=R3N w=0.5e-6 l=5.61e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 -190 0 0 {name=l71 lab=AVDD}
 C {lab_pin.sym} 2160 -130 0 0 {name=l72 lab=D3N}
@@ -168,16 +168,16 @@ C {lab_pin.sym} 1420 40 0 0 {name=l86 lab=G4N}
 C {lab_pin.sym} 1460 70 0 1 {name=l87 lab=S4}
 C {lab_pin.sym} 1460 40 0 1 {name=l88 lab=AVSS}
 T {matches} 1490 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 40 0 0 {name=MT4 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 40 0 0 {name=MT4 l=1u w=12.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 10 0 1 {name=l89 lab=S4}
 C {lab_pin.sym} 1660 40 0 0 {name=l90 lab=VBN}
 C {lab_pin.sym} 1700 70 0 1 {name=l91 lab=AVSS}
 C {lab_pin.sym} 1700 40 0 1 {name=l92 lab=AVSS}
-T {0.34 mA at tt} 1730 80 0 0 0.2 0.2 {}
+T {0.36 mA at tt} 1730 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 40 0 0 {name=R4P w=1e-6 l=9.43e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 10 0 0 {name=l93 lab=AVDD}
 C {lab_pin.sym} 1920 70 0 0 {name=l94 lab=D4P}
-T {2.49 kohm: 0.8 V drop} 1950 80 0 0 0.2 0.2 {}
+T {2.49 kohm: 0.85 V drop} 1950 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 40 0 0 {name=R4N w=1e-6 l=9.43e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 10 0 0 {name=l95 lab=AVDD}
 C {lab_pin.sym} 2160 70 0 0 {name=l96 lab=D4N}
@@ -209,16 +209,16 @@ C {lab_pin.sym} 1420 240 0 0 {name=l110 lab=G5N}
 C {lab_pin.sym} 1460 270 0 1 {name=l111 lab=S5}
 C {lab_pin.sym} 1460 240 0 1 {name=l112 lab=AVSS}
 T {matches} 1490 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=MT5 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=MT5 l=1u w=17u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 210 0 1 {name=l113 lab=S5}
 C {lab_pin.sym} 1660 240 0 0 {name=l114 lab=VBN}
 C {lab_pin.sym} 1700 270 0 1 {name=l115 lab=AVSS}
 C {lab_pin.sym} 1700 240 0 1 {name=l116 lab=AVSS}
-T {0.44 mA at tt} 1730 280 0 0 0.2 0.2 {}
+T {0.47 mA at tt} 1730 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 240 0 0 {name=R5P w=1e-6 l=7e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 210 0 0 {name=l117 lab=AVDD}
 C {lab_pin.sym} 1920 270 0 0 {name=l118 lab=D5P}
-T {1.87 kohm: 0.8 V drop} 1950 280 0 0 0.2 0.2 {}
+T {1.87 kohm: 0.85 V drop} 1950 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 240 0 0 {name=R5N w=1e-6 l=7e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 210 0 0 {name=l119 lab=AVDD}
 C {lab_pin.sym} 2160 270 0 0 {name=l120 lab=D5N}
@@ -250,16 +250,16 @@ C {lab_pin.sym} 1420 440 0 0 {name=l134 lab=G6N}
 C {lab_pin.sym} 1460 470 0 1 {name=l135 lab=S6}
 C {lab_pin.sym} 1460 440 0 1 {name=l136 lab=AVSS}
 T {matches} 1490 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 440 0 0 {name=MT6 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 440 0 0 {name=MT6 l=1u w=21.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 410 0 1 {name=l137 lab=S6}
 C {lab_pin.sym} 1660 440 0 0 {name=l138 lab=VBN}
 C {lab_pin.sym} 1700 470 0 1 {name=l139 lab=AVSS}
 C {lab_pin.sym} 1700 440 0 1 {name=l140 lab=AVSS}
-T {0.56 mA at tt} 1730 480 0 0 0.2 0.2 {}
+T {0.59 mA at tt} 1730 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 440 0 0 {name=R6P w=1e-6 l=5.54e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 410 0 0 {name=l141 lab=AVDD}
 C {lab_pin.sym} 1920 470 0 0 {name=l142 lab=D6P}
-T {1.49 kohm: 0.8 V drop} 1950 480 0 0 0.2 0.2 {}
+T {1.49 kohm: 0.85 V drop} 1950 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 440 0 0 {name=R6N w=1e-6 l=5.54e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 410 0 0 {name=l143 lab=AVDD}
 C {lab_pin.sym} 2160 470 0 0 {name=l144 lab=D6N}
@@ -291,16 +291,16 @@ C {lab_pin.sym} 1420 640 0 0 {name=l158 lab=G7N}
 C {lab_pin.sym} 1460 670 0 1 {name=l159 lab=S7}
 C {lab_pin.sym} 1460 640 0 1 {name=l160 lab=AVSS}
 T {matches} 1490 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 640 0 0 {name=MT7 l=1u w=26u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 640 0 0 {name=MT7 l=1u w=27.6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 610 0 1 {name=l161 lab=S7}
 C {lab_pin.sym} 1660 640 0 0 {name=l162 lab=VBN}
 C {lab_pin.sym} 1700 670 0 1 {name=l163 lab=AVSS}
 C {lab_pin.sym} 1700 640 0 1 {name=l164 lab=AVSS}
-T {0.72 mA at tt} 1730 680 0 0 0.2 0.2 {}
+T {0.76 mA at tt} 1730 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 640 0 0 {name=R7P w=1e-6 l=4.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 610 0 0 {name=l165 lab=AVDD}
 C {lab_pin.sym} 1920 670 0 0 {name=l166 lab=D7P}
-T {1.15 kohm: 0.8 V drop} 1950 680 0 0 0.2 0.2 {}
+T {1.15 kohm: 0.85 V drop} 1950 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 640 0 0 {name=R7N w=1e-6 l=4.2e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 610 0 0 {name=l167 lab=AVDD}
 C {lab_pin.sym} 2160 670 0 0 {name=l168 lab=D7N}
@@ -332,16 +332,16 @@ C {lab_pin.sym} 1420 840 0 0 {name=l182 lab=G8N}
 C {lab_pin.sym} 1460 870 0 1 {name=l183 lab=S8}
 C {lab_pin.sym} 1460 840 0 1 {name=l184 lab=AVSS}
 T {matches} 1490 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 840 0 0 {name=MT8 l=1u w=34u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 840 0 0 {name=MT8 l=1u w=36u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 810 0 1 {name=l185 lab=S8}
 C {lab_pin.sym} 1660 840 0 0 {name=l186 lab=VBN}
 C {lab_pin.sym} 1700 870 0 1 {name=l187 lab=AVSS}
 C {lab_pin.sym} 1700 840 0 1 {name=l188 lab=AVSS}
-T {0.97 mA at tt} 1730 880 0 0 0.2 0.2 {}
+T {1.03 mA at tt} 1730 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 840 0 0 {name=R8P w=2e-6 l=6.53e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 810 0 0 {name=l189 lab=AVDD}
 C {lab_pin.sym} 1920 870 0 0 {name=l190 lab=D8P}
-T {880 ohm: 0.85 V drop} 1950 880 0 0 0.2 0.2 {}
+T {880 ohm: 0.9 V drop} 1950 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 840 0 0 {name=R8N w=2e-6 l=6.53e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 810 0 0 {name=l191 lab=AVDD}
 C {lab_pin.sym} 2160 870 0 0 {name=l192 lab=D8N}
@@ -373,16 +373,16 @@ C {lab_pin.sym} 1420 1040 0 0 {name=l206 lab=G9N}
 C {lab_pin.sym} 1460 1070 0 1 {name=l207 lab=S9}
 C {lab_pin.sym} 1460 1040 0 1 {name=l208 lab=AVSS}
 T {matches} 1490 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=MT9 l=1u w=86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=MT9 l=1u w=91.2u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1010 0 1 {name=l209 lab=S9}
 C {lab_pin.sym} 1660 1040 0 0 {name=l210 lab=VBN}
 C {lab_pin.sym} 1700 1070 0 1 {name=l211 lab=AVSS}
 C {lab_pin.sym} 1700 1040 0 1 {name=l212 lab=AVSS}
-T {2.4 mA at tt: the swing at 5 GHz and ss follows this current into the output capacitance} 1730 1080 0 0 0.2 0.2 {}
+T {2.54 mA at tt: the swing at 5 GHz and ss follows this current into the output capacitance} 1730 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 1040 0 0 {name=R9P w=2e-6 l=2.26e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1010 0 0 {name=l213 lab=AVDD}
 C {lab_pin.sym} 1920 1070 0 0 {name=l214 lab=OUT_P}
-T {327 ohm: 0.79 V drop} 1950 1080 0 0 0.2 0.2 {}
+T {327 ohm: 0.83 V drop} 1950 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2160 1040 0 0 {name=R9N w=2e-6 l=2.26e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 1010 0 0 {name=l215 lab=AVDD}
 C {lab_pin.sym} 2160 1070 0 0 {name=l216 lab=OUT_N}
