@@ -41,4 +41,24 @@ The table below gives the figures of that design (schematic, commit of this note
 | tt | 1.019 | 0.305 V | 1.202 / 1.229 Vpp |
 | fast | 1.177 | 0.299 V | 1.439 / 1.493 Vpp |
 
-The tail_drain row is met at every corner and crossing, the least figure being 0.257 V at ff_hot_low.
+With the first cut of the bias the tail_drain row was met at every corner and crossing, the least figure being 0.257 V at ff_hot_low. Section 5 gives the change that the drawn detector forced.
+
+## 5. The swing at slow with the drawn detector
+
+The redrawn Gilbert cells (doc/core_layout.md) load each limiter output with their own switch and transconductor gates through 340 fF couplings, where the limiter benches had counted 30 fF for the detector. With them the whole circuit held in reset gave 0.776 Vpp at -40 C and 0.770 Vpp at 85 C at slow, 5 GHz, against the specification's 0.8, while the I path, weaker at 5 GHz at slow, was not fully limited (Q 0.80 and 0.84 Vpp). The lim_buf_swing bench now loads the limiters with both Gilbert cells and 35 fF of wire in place of that estimate.
+
+The table below gives the variants tried (swing: whole circuit, extracted core; tails and imbalance: cml_tails and lim_buf_imbalance, schematic; signoff sim, 2026-12-24). Tail factors multiply the limiter tail widths, and the bias variants shorten the bias reference resistor, which raises every CML tail including lo_inbuf's.
+
+| Variant | Swing at slow, -40 / 85 C | Tail at slow | Tail at ss_bcs | Tail at ff_hot_low | lim_imbalance_5g at ff_hot_low |
+|---|---|---|---|---|---|
+| first cut of the bias | 0.776 / 0.770 Vpp | 0.278 V | 0.268 V | 0.257 V | 0.282 dB |
+| stage 9 current and pair 1.2 times, load 1/1.2 | 0.818 / 0.783 Vpp | not run | not run | not run | not run |
+| stage 9 current and pair 1.4 times, load 1/1.4 | 0.817 / 0.771 Vpp | not run | not run | not run | not run |
+| stages 1 to 5 at 1.12 times | 0.785 / 0.805 Vpp | not run | not run | 0.257 V | 0.270 dB |
+| stages 1 to 6 at 1.2 times | 0.791 / 0.824 Vpp | not run | not run | 0.238 V | 0.332 dB |
+| every tail 1.10 times | 0.880 / 0.867 Vpp | 0.261 V | 0.251 V | not run | 0.315 dB |
+| bias reference 8 % shorter | 0.842 / 0.842 Vpp | 0.267 V | not run | not run | not run |
+| bias reference 15 % shorter | 0.892 / 0.888 Vpp | 0.257 V | not run | not run | not run |
+| every tail 1.06 times (built) | 0.841 / 0.834 Vpp | 0.268 V | 0.258 V | 0.246 V | 0.293 dB |
+
+The design keeps every limiter tail 1.06 times wider. It holds the locked swing row at slow with 4 % of margin, tail_drain at slow and ss_bcs, and the compression at ff_hot_low, and it misses tail_drain at 2.4 GHz and 0.6 Vpp by 4 mV at ff_hot_low and by 2 mV at tt with AVDD at 1.08 V (avdd_low, 0.248 V, make crossings), which stands in signoff/pending. Each limiter draws about 6.6 mA at tt against the plan's 6 mA. The trade between the swing at slow and the headroom at ff_hot_low is set by how much the tail current moves with process, which the VGS in the reference path fixes together with the temperature slope.

@@ -1,4 +1,4 @@
-# Open finding: 2 f_LO ripple at the CLK edge against the fixed-error budget
+# Failure: 2 f_LO ripple at the CLK edge against the fixed-error budget
 
 ## 1. What was seen
 
@@ -18,4 +18,8 @@ Each attempt below was run with the strobe deck at slow, 3.5 GHz and 0.3 Vpp wit
 | 2 | Preamplifier before the StrongARM | 0.0003 mV | not judged: the step error rose to 0.45 mV (doc/failures/comparator_preamp.md) |
 | 3 | Self-timed reset | 0.001 mV | 0.033 mV |
 
-The comparator's share is now 0.001 mV. The rest belongs to the low-pass, whose output is being made stiffer; the deck is to be run again on it.
+The comparator's share is now 0.001 mV. The rest belongs to the low-pass.
+
+## 4. Fix
+
+The four-section low-pass (doc/failures/lpf_stiff_output.md) attenuates the ripple at 7 GHz more than the three-section one. With it and the self-timed comparator, the strobe deck at slow, 3.5 GHz and 0.3 Vpp gives a fixed error of 0.018 mV (0.016 mV ripple, 0.004 mV kick) against 0.03 mV, from the schematic (signoff sim, 2026-12-24, the merged design of the CML bias, the detector and the self-timed comparator). The strobe_fixed row is met.
