@@ -1,6 +1,6 @@
 # ULLIQ quadrature LO generator
 
-ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz WLAN transceiver. A resistor-loaded CML input buffer drives a single-stage RC polyphase filter on two opposite inputs, while the other two inputs sit on a 0.25 V node derived from VREF. The I outputs take the low-pass path and the Q outputs the high-pass path, so Q leads I by 90 degrees at every frequency when the I-pair and Q-pair resistances match. Two CML limiting buffers restore the amplitude and drive the mixer switch gates. Each filter resistor is an rppd shunted by a triode NMOS whose gate is a tap of an rppd string DAC, TUNE_I from tap k and TUNE_Q from tap 63-k. After reset a SystemVerilog SAR finds the code at which a port-swapped Gilbert phase detector, behind a third-order low-pass and a StrongARM comparator, changes sign. It then raises DONE, holds the code and powers the detector down.
+ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz WLAN transceiver. A resistor-loaded CML input buffer drives a single-stage RC polyphase filter on two opposite inputs, while the other two inputs sit on a 0.25 V node derived from VREF. The I outputs take the low-pass path and the Q outputs the high-pass path, so Q leads I by 90 degrees at every frequency when the I-pair and Q-pair resistances match. Two CML limiting buffers restore the amplitude and drive the mixer switch gates. Each filter resistor is an rppd shunted by a triode NMOS whose gate is a tap of an rppd string DAC, TUNE_I from tap k and TUNE_Q from tap 63-k. After reset a SystemVerilog SAR finds the code at which a port-swapped Gilbert phase detector, behind a fourth-order low-pass and a self-timed StrongARM comparator, changes sign, and then checks the code above its result once. It then raises DONE, holds the code and powers the detector down. The CML stages take their tail current from VREF across an rppd, less a gate-source voltage, so that their swing follows neither the resistor corner nor the supply, and their gate bias from a replica of the pairs.
 
 ## 1. Block diagram
 
@@ -12,7 +12,7 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
                        tune_dac <-- CODE[5:0] --+   gilbert x2 (port-swapped) -> lpf -> comparator
                        (VREF string)            |                                        |
                                             ulliq_sar (SystemVerilog) <------- CMP ------+
- bias_gen: IBIAS -> tails (detector gated by DET_EN); VREF -> VB_PPF and input biases
+ bias_gen: (0.75 VREF - VGS) / R -> CML tails; replica -> CML gate bias; IBIAS -> detector (gated by DET_EN); VREF -> VB_PPF
 ```
 
 ## 2. Results
@@ -79,9 +79,11 @@ The macro's pins are listed below.
 
 ## 4. Operation
 
-While RST_N is low the code is 32, DONE is low and the detector is on. The release of RST_N passes two flip-flops clocked on the falling edge of CLK. The comparator strobes on each rising edge of CLK, and the SAR takes the decision and applies the next trial code on the following falling edge, so the tune DAC, filter and low-pass get half a clock period to settle. Six decisions follow, MSB first, and DONE rises with the sixth, about 160 ns after the release. The detector then powers down and the code holds until the next reset.
+While RST_N is low the code is 32, DONE is low and the detector is on. The release of RST_N passes two flip-flops clocked on the falling edge of CLK. The comparator strobes on each rising edge of CLK and resets itself as soon as it has decided, and the SAR takes the decision and applies the next trial code on the following falling edge, so the tune DAC, filter and low-pass get half a clock period to settle. Six decisions follow, MSB first, giving a code k. The sixth capture applies k+1 in place of k, the seventh takes one more decision there and keeps k+1 unless that decision clears it, and at k = 63 the code holds. DONE rises with the seventh capture, about 180 ns after the release (182 ns for a release just after a falling edge). The detector then powers down and the code holds until the next reset.
 
-The LO must be present at least 20 ns before RST_N is released. A final code of 0 or 63 means that the phase error lay outside the trim span, or that the LO was missing for the whole search. An LO that arrives during the search leaves a wrong code that is not railed (Recorded runs outside CI, section 2). No phase noise was simulated, because ngspice has no periodic noise analysis.
+The check of k+1 repeats the last decision at a code that the search has already cleared, either without a code step or one code up from a code whose error has the crossing's sign, so a wrong last decision taken in the settling of a code step is corrected (doc/decision_error.md).
+
+After AVDD and VREF come up, the CML gate bias takes up to 2.3 us to settle, so RST_N must be held low for at least 2.5 us (doc/failures/bias_power_up.md). The LO must be present at least 20 ns before RST_N is released. A final code of 0 or 63 means that the phase error lay outside the trim span, or that the LO was missing for the whole search. An LO that arrives during the search leaves a wrong code that is not railed (Recorded runs outside CI, section 2). No phase noise was simulated, because ngspice has no periodic noise analysis; the comparator's input noise is an estimate from .noise (doc/decision_error.md, section 4).
 
 ## 5. Use
 
@@ -97,7 +99,7 @@ The main job, one calibration of the whole circuit at the typical corner at 3.5 
 make calibrate
 ```
 
-The runs outside CI are make targets. Their results are in doc/recorded_runs.md, doc/accuracy.md and doc/crossings.md.
+The runs outside CI are make targets. Their results are in doc/recorded_runs.md, doc/accuracy.md and doc/crossings.md. The crossings at which a row once missed are corners of two configurations of the project's own that CI runs, signoff/crossings.toml (the whole circuit) and signoff/crossing_blocks.toml (block rows).
 
 | Target | Runs |
 |---|---|
@@ -108,6 +110,7 @@ The runs outside CI are make targets. Their results are in doc/recorded_runs.md,
 | `make full_drive` | calibrations from 0.6 Vpp at 2.4 and 5.0 GHz, slow and fast |
 | `make accuracy` | solver settings against a converged reference |
 | `make crossings` | block benches and the swing at the crossings of the operating ranges |
+| `make bracket_sweep` | trim_check at slow from 3.40 to 3.65 GHz in 42 points, the calibrated code and bracket of each |
 | `make plots` | the plots in doc/ |
 
 ## 6. Tools
