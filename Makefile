@@ -120,7 +120,8 @@ crossings: all
 	JOBS=$(JOBS) tclsh scripts/crossings.tcl
 
 # trim_check at slow over 3.40 to 3.65 GHz, which moves the crossing by about
-# 0.05 code a point; BRACKET_FLO picks points in place of the 42
+# 0.05 code a point; BRACKET_FLO picks points in place of the 42. signoff sim
+# empties build/bracket_sweep first, so the table holds only the last run's points
 bracket_sweep: all
 	JOBS=$(JOBS) tclsh scripts/bracket_sweep.tcl build/bracket_sweep $(BRACKET_FLO)
 

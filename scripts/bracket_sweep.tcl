@@ -19,15 +19,21 @@ proc sweep::frequencies {low high count} {
     return $result
 }
 
-# Figures that a run folder's post script printed as "name = number"
-proc sweep::figures {folder} {
-    set path [file join $folder post.log]
+# Text of a file of a run folder; a missing file is an error
+proc sweep::read_file {folder name} {
+    set path [file join $folder $name]
     if {![file readable $path]} {
-        error "no post.log"
+        error "no $name"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Figures that a run folder's post script printed as "name = number"
+proc sweep::figures {folder} {
+    set text [sweep::read_file $folder post.log]
     set result [dict create]
     foreach {-> name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $text] {
         if {![string is double -strict $value]} {
@@ -45,13 +51,7 @@ proc sweep::figures {folder} {
 
 # LO frequency of a run folder, from the parameter line that signoff appends
 proc sweep::frequency {folder} {
-    set path [file join $folder run.sp]
-    if {![file readable $path]} {
-        error "no run.sp"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [sweep::read_file $folder run.sp]
     set found [regexp -all -line -inline {^\.param flo=(\S+)$} $text]
     if {[llength $found] == 0} {
         error "no LO frequency in run.sp"

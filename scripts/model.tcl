@@ -158,10 +158,13 @@ xlin   i_n sw model_phase_load
 xlqp   q_p sw model_phase_load
 xlqn   q_n sw model_phase_load
 
-* Plain Newton from zero never converges here, and every operating point
-* ends in gmin stepping, so the failing iterations are skipped (a third of
-* the time, the same rows).
-.option noopiter
+* The extracted core has floating dummy resistors, which leave its matrix
+* singular without a shunt: every operating point then failed gmin and source
+* stepping and ended in ngspice's transient fallback, about 4 s a code. The
+* whole-circuit benches' 1 Tohm node shunt (benches/solver.spice) lets plain
+* Newton converge, about 1.3 s a code; at codes 0 to 3 at tt and 3.5 GHz the
+* transfer moved by at most 5e-5.
+.option rshunt=1e12
 
 .control
 set num_threads=1

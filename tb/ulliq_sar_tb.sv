@@ -199,6 +199,15 @@ module ulliq_sar_tb;
     cmp_override = 1'b0;
   endtask
 
+  // After DONE: the code holds, and a reset restores the reset state
+  task automatic finish_search(input string context_name, input logic [5:0] final_code);
+    check_hold(context_name, final_code);
+    rst_n = 1'b0;
+    #1;
+    check_reset_state({context_name, ", after DONE"});
+    @(negedge clk);
+  endtask
+
   // One search against the model
   task automatic search(input string context_name, input real gain, input real span,
                         input real phase0, input real offset, input real phase);
@@ -219,12 +228,7 @@ module ulliq_sar_tb;
     check(!$isunknown(final_code) && bracketed(final_code),
           $sformatf("%s: final code %0d, e(k) = %0.3f mV, e(k+1) = %0.3f mV", context_name,
                     final_code, loop.error_mv(final_code), loop.error_mv(final_code + 1)));
-    check_hold(context_name, final_code);
-
-    rst_n = 1'b0;
-    #1;
-    check_reset_state({context_name, ", after DONE"});
-    @(negedge clk);
+    finish_search(context_name, final_code);
   endtask
 
   // One search against a stuck comparator
@@ -276,12 +280,7 @@ module ulliq_sar_tb;
                     expected_check));
     check(final_code === expected_code[5:0],
           $sformatf("%s: final code %0d, not %0d", context_name, final_code, expected_code));
-    check_hold(context_name, final_code);
-
-    rst_n = 1'b0;
-    #1;
-    check_reset_state({context_name, ", after DONE"});
-    @(negedge clk);
+    finish_search(context_name, final_code);
   endtask
 
   // Reset asserted during a search

@@ -17,28 +17,28 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit bf9b9af (2026-12-23, 22:28 to 22:51 UTC; the run of f1bb91a at 20:34 gave every figure the same), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit 6192ff4 (2026-12-24), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. That run ended red only because a goal of signoff/blocks.toml named the comparator's noise estimate, whose bench no row ran; the goal became the row cmp_noise afterwards. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.68 | 0.78 | 0.43 | extracted core | met |
-| phase_error_mismatch (8 seeds) | at most 3.0 deg | 1.13 | - | - | extracted core | met |
-| amplitude_imbalance | at most 0.5 dB | 0.103 | 0.062 | 0.241 | extracted core | met |
-| supply_ripple (5 GHz) | at most 1.0 deg | 0.48 | 0.66 | - | extracted core | met |
-| done_time | at most 200 ns | 160.3 | 160.4 | 160.3 | extracted core | met |
-| done_bracket | at least 1 | 1 (code 32) | 0 (code 36) | 1 (code 28) | extracted core | unmet at slow, pending |
-| power (3.5 GHz) | at most 26 mW | 19.97 | - | - | extracted core | met |
-| detector_gain | at least 5 mV/deg | 6.88 | 7.50 | 5.27 | extracted core | met |
-| detector_offset (16 seeds) | at most 0.7 deg sigma | 0.356 | - | - | schematic (the bench holds the Gilbert and low-pass schematics) | met |
-| model_agreement (model against transistors) | at most 1.0 deg | 0.63 | - | - | model, against the extracted core | met |
-| main_function_typical (3.5 GHz, 0.6 Vpp) | at most 2.0 deg | 0.42, code 32 | - | - | extracted core | met |
-| main_function_swing (5 GHz, -40 and 85 C) | at least 0.8 Vpp | 0.90 | 0.88 | 0.85 | extracted core | met |
+| phase_error (2.4, 3.5, 5.0 GHz, 0.3 Vpp) | at most 2.0 deg | 0.80 | 0.61 | 0.56 | extracted core | met |
+| phase_error_mismatch (8 seeds) | at most 3.0 deg | 1.25 | - | - | extracted core | met |
+| amplitude_imbalance | at most 0.5 dB | 0.123 | 0.148 | 0.103 | extracted core | met |
+| supply_ripple (5 GHz) | at most 1.0 deg | 0.74 | 0.67 | - | extracted core | met |
+| done_time | at most 200 ns | 180.3 | 180.4 | 180.3 | extracted core | met |
+| done_bracket | at least 1 | 1 (code 31) | 1 (code 35) | 1 (code 26) | extracted core | met |
+| power (3.5 GHz) | at most 26 mW | 22.44 | - | - | extracted core | met |
+| detector_gain | at least 5 mV/deg | 10.48 | 8.76 | 11.68 | extracted core | met |
+| detector_offset (16 seeds) | at most 0.7 deg sigma | 0.486 | - | - | schematic (the bench holds the Gilbert and low-pass schematics) | met |
+| model_agreement (model against transistors) | at most 1.0 deg | 0.59 | - | - | model, against the extracted core | met |
+| main_function_typical (3.5 GHz, 0.6 Vpp) | at most 2.0 deg | 0.70, code 31 | - | - | extracted core | met |
+| main_function_swing (5 GHz, -40 and 85 C) | at least 0.8 Vpp | 1.02 | 0.83 | 1.25 | extracted core | met |
 | logic_bench | 0 failures | 0 | - | - | RTL in Icarus | met (Icarus) |
 | logic_reset | 0 unknowns | 0 | - | - | RTL in Icarus | met (Icarus) |
-| flow_setup_slack | at least 0 ns | 4.62 | - | - | routed SAR | met (stock OpenROAD flow, slow and fast Liberty) |
-| flow_hold_slack | at least 0 ns | 0.096 | - | - | routed SAR | met |
+| flow_setup_slack | at least 0 ns | 3.66 | - | - | routed SAR | met (stock OpenROAD flow, slow and fast Liberty) |
+| flow_hold_slack | at least 0 ns | 0.091 | - | - | routed SAR | met |
 | flow_violations | 0 | 0 | - | - | routed SAR | met |
-| wideband_phase_error (stretch, 2.0 and 6.0 GHz) | at most 2.0 deg | 0.41 | - | - | extracted core | met |
+| wideband_phase_error (stretch, 2.0 and 6.0 GHz) | at most 2.0 deg | 0.53 | - | - | extracted core | met |
 | image_rejection (stretch) | at least 32 dB | not measured | - | - | - | model run over mismatch not written |
 
 The block rows of the project's own configuration, signoff/blocks.toml, come from the same CI run, all from schematic netlists; the table gives the worst figure over the corners each row names.
@@ -46,19 +46,34 @@ The block rows of the project's own configuration, signoff/blocks.toml, come fro
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | ppf_span, ppf_step, ppf_reversals | at least 8 deg, at most 0.75 deg, 0 | 9.07 (fast), 0.71 (slow), 0 | met, small-signal |
-| inbuf_hd3 | at most 3 % | 1.37 (slow) | met |
-| lim_imbalance_5g, lim_imbalance_2g4 | at most 0.3 dB | 0.019, 0.004 | met |
-| tail_drain | at least 0.25 V | 0.202 V (slow, 2.4 GHz, 0.6 Vpp) | unmet, pending |
-| lim_swing | at least 0.9 Vpp | 0.98 (fast, 85 C) | met |
+| inbuf_hd3 | at most 3 % | 1.05 (slow) | met |
+| lim_imbalance_5g, lim_imbalance_2g4 | at most 0.3 dB | 0.008, 0.001 | met |
+| tail_drain | at least 0.25 V | 0.269 V (slow, 2.4 GHz, 0.6 Vpp) | met |
+| lim_swing | at least 0.9 Vpp | 0.98 (slow, -40 C) | met |
 | frontend_ripple_pm | at most 0.2 deg | 0.24 (tt) | unmet, pending |
-| lim_ripple_pm | at most 0.3 deg | 0.48 (slow) | unmet, pending |
+| lim_ripple_pm | at most 0.3 deg | 0.45 (tt) | unmet, pending |
 | dac_settle, dac_tap_error | at most 8 ns, 1 mV | 7.86 ns (slow), 0.19 mV | met |
 | dac_vref_current | at most 250 uA | 216 (fast) | met |
-| bias_vbn_kick, bias_vb_ppf, bias_vref_current | 1 mV, 0.24 to 0.26 V, 50 uA | 0.009 mV, 0.2497 V, 27.5 uA | met |
-| det_gain, det_ripple, det_settle | at least 8 mV/deg, 1 mV, 8 ns | 8.59 (tt), 0.77 (fast), 6.86 ns (slow) | met |
-| cmp_decision, cmp_errors, cmp_offset | 3 ns, 0, 3.3 mV sigma | 2.12 ns (slow), 0, 1.94 mV | met |
+| bias_cml_s_cold, bias_cml_s_hot, bias_cml_rise | at most 0.93, at most 1.12, 10 to 20 % | 0.826, 0.960, 12.0 to 14.3 % | met |
+| bias_vbn_kick, bias_vb_ppf, bias_vref_current, bias_detector_off | 1 mV, 0.24 to 0.26 V, 50 uA, 0.01 V | 0.0003 mV, 0.2495 V, 40.8 uA, 5.3 uV | met |
+| det_gain, det_ripple, det_settle, det_kick | at least 8 mV/deg, 1 mV, 8 ns, 0.03 mV | 11.51 (tt), 0.84 (fast), 7.43 ns (slow), 0.008 mV (tt) | met |
+| cmp_decision, cmp_errors, cmp_offset | 3 ns, 0, 3.3 mV sigma | 2.23 ns (slow), 0, 1.96 mV | met |
+| cmp_noise (estimate from .noise) | at most 0.3 mV rms | 0.227 mV at tt (signoff sim, not in that run) | met at tt |
+| strobe_step_slow, strobe_step_fast, strobe_fixed | 0.3 mV, 0.11 mV, 0.03 mV | 0.477 mV (0.061 LSB), 0.034 mV, 0.0023 mV | strobe_step_slow unmet, pending |
 
-The crossings of the operating ranges (doc/crossings.md) add misses that stand in signoff/pending, among them the whole circuit's swing of 0.716 Vpp at ff, 85 C and 1.08 V.
+The crossings of the operating ranges (doc/crossings.md) that missed a row in this build or the last are corners of two configurations of the project's own, run in the same CI run. signoff/crossings.toml runs the whole circuit at ff, 85 C, AVDD and DVDD 1.08 V with bcs passives (ff_hot_low), with the core as its extracted layout, and signoff/crossing_blocks.toml runs block rows at the crossings named below.
+
+| Row | Crossing | Limit | Figure | Status |
+|---|---|---|---|---|
+| main_function_swing (5 GHz, 0.3 Vpp) | ff_hot_low | at least 0.8 Vpp | 0.92 | met |
+| detector_gain (5 GHz) | ff_hot_low | at least 5 mV/deg | 7.89 | met |
+| phase_error, amplitude_imbalance (5 GHz) | ff_hot_low | 2.0 deg, 0.5 dB | 0.40 (code 36), 0.182 | met |
+| lim_swing | ff_hot_low, ss_bcs | at least 0.9 Vpp | 0.97, 1.07 | met |
+| lim_imbalance_5g | ff_hot_low | at most 0.3 dB | 0.293 | met |
+| tail_drain | ss_bcs, ff_hot_low, avdd_low | at least 0.25 V | 0.258, 0.246, 0.248 | unmet at ff_hot_low and avdd_low, pending |
+| det_ripple | ff_hot_low, ff_cold_high | at most 1 mV | 0.82, 0.97 | met |
+| det_kick | ff_wcs, ss_bcs | at most 0.03 mV | 0.069, 0.043 | unmet, pending |
+| ppf_span | ss_hot_low | at least 8 deg | 6.82 | unmet after three attempts, pending |
 
 ## 3. Pins
 

@@ -2,7 +2,7 @@
 
 ## 1. What was seen
 
-The strobe deck at slow, 3.5 GHz and 0.3 Vpp steps the code from 38 to 37 on a falling edge of CLK and reads the low-pass output at the next rising edge, 10 ns later. With the CML bias, Gilbert cells, four-section low-pass and self-timed comparator of this build it gives a step error of 0.546 mV against the 0.3 mV of the strobe_step_slow row, 0.065 LSB against the plan's 0.05 LSB (schematic, signoff sim, 2026-12-24). The LSB at slow is 8.47 mV, up from 5.65 mV, because the detector gain rose. At fast the same figure is 0.053 mV against 0.11 mV.
+The strobe deck at slow, 3.5 GHz and 0.3 Vpp steps the code from 38 to 37 on a falling edge of CLK and reads the low-pass output at the next rising edge, 10 ns later. With the CML bias, Gilbert cells, four-section low-pass and self-timed comparator of this build it gives a step error of 0.546 mV against the 0.3 mV of the strobe_step_slow row, 0.065 LSB against the plan's 0.05 LSB (schematic, signoff sim, 2026-12-24). The LSB at slow is 8.47 mV, up from 5.65 mV, because the detector gain rose. At fast the same figure is 0.053 mV against 0.11 mV. In the clean-clone CI run of commit 6192ff4 (make test, schematic, limiter tails 6% wider) the deck gave 0.477 mV, 0.061 LSB of 7.83 mV, at slow and 0.034 mV at fast.
 
 ## 2. Cause
 
