@@ -159,7 +159,7 @@ The plan was reviewed against the specification before design work began, and a 
 2. Results
 ==========
 
-The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the clean-clone run of .ci/run at commit 6192ff4 (2026-12-24). It simulated the whole circuit (signoff/ulliq.toml and signoff/crossings.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml and signoff/crossing_blocks.toml) from schematics. Block figures are the worst over the corners each row names. That run ended red for one reason only: signoff/blocks.toml held a goal on the comparator's noise estimate, and no row ran its bench, so the goals check failed as not measured. The goal became the row cmp_noise, and the model bench's filter deck took the 1 Tohm node shunt, after that run; no other file that a figure below depends on changed.
+The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the clean-clone run of .ci/run at commit d55609d (2026-12-24), which ended green. It simulated the whole circuit (signoff/ulliq.toml and signoff/crossings.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml and signoff/crossing_blocks.toml) from schematics. Block figures are the worst over the corners each row names. The run of 6192ff4 before it gave the same figures, except the model agreement and the comparator's noise, which it did not run as a row.
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +178,8 @@ The table below gives the present result of each finding and the run that made i
      - The span is at least 9.07 degrees (fast), the largest step 0.71 degree (slow), with no reversal, so the rows are met at the CI corners. At ss, 85 C and 1.08 V (ss_hot_low) the span is 6.82 degrees, unmet after three attempts and pending (doc/failures/ppf_span_hot.md). The drawn filter's I/Q error at code 32 and 3.5 GHz is 1.023, 1.018 and 1.055 degrees at tt, slow and fast against 2.0. The full-drive transient sweep of every code is not written and stands in signoff/pending.
      - ppf_span, ppf_step and ppf_reversals, ppf_codes, make test, schematic, small-signal with ideal tap voltages; ppf_span at ss_hot_low, signoff/crossing_blocks.toml, make test. core_filter_phase, core_phase, signoff/core.toml in make test, extracted core, small-signal.
    * - DR4
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 366 s of CPU, against 275 s on the second build and about 900 s with the first build's setting. The run of 6192ff4 took 36.2 minutes of wall time and 263 CPU-minutes on 8 cores, over the aim of 30 minutes and 240 CPU-minutes (BR9).
-     - calibrate, tt, signoff sim at commit ee853c9, extracted core. .ci/run of 6192ff4 under /usr/bin/time.
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 366 s of CPU, against 275 s on the second build and about 900 s with the first build's setting. The run of d55609d took 34.1 minutes of wall time and 245 CPU-minutes on 8 cores, over the aim of 30 minutes and 240 CPU-minutes (BR9).
+     - calibrate, tt, signoff sim at commit ee853c9, extracted core. .ci/run of d55609d under /usr/bin/time.
    * - DR5
      - Output imbalance from 140 mVpp with 6.5 dB more on the other limiter is at most 0.008 dB at 5 GHz and 0.001 dB at 2.4 GHz against 0.3 dB, and 0.293 dB at ff_hot_low, met. The whole-circuit imbalance after calibration is at most 0.123 dB at tt, 0.148 dB at slow and 0.103 dB at fast against 0.5 dB, and 0.182 dB at ff_hot_low and 5 GHz. The AM-to-PM between the two limiters was measured on the first build only.
      - lim_imbalance_5g and lim_imbalance_2g4, lim_buf_imbalance, make test, schematic, and lim_imbalance_5g at ff_hot_low, signoff/crossing_blocks.toml. amplitude_imbalance, calibrate, 0.3 Vpp, make test, extracted core, and at ff_hot_low in signoff/crossings.toml.
@@ -217,8 +217,8 @@ The table below gives the present result of each finding and the run that made i
      - logic_reset gives 0 unknowns over every sample from 0.1 ns after the power-on edge, met. The planted faults of signoff/ulliq.toml, logic_done_unreset among them, were caught.
      - logic_reset, logic bench, and the faults check of signoff/ulliq.toml (2 of 2), make test, Icarus.
    * - BR9
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 366 s of CPU against the aim of 300 s, unmet. In 40 ns slices of that calibration (tt, extracted core) the tune DAC took 38 % of the CPU, the extraction of the core (one device for each finger, and the wiring capacitance) 16 % and the comparator 3 %. The run of 6192ff4 took 36.2 minutes and 263 CPU-minutes against 30 and 240, unmet; the model bench's filter deck, which took about 4 s for each code's operating point, was cut to about 1.3 s a code after that run. The numerical uncertainty of the adopted setting is 0.09 degree of phase and 0.018 dB of imbalance.
-     - calibrate, tt, signoff sim at commit ee853c9, extracted core. CPU shares, copies of the calibrate run folder of make test (Recorded runs outside CI, section 7). .ci/run of 6192ff4 under /usr/bin/time. make accuracy (doc/accuracy.md).
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 366 s of CPU against the aim of 300 s, unmet. In 40 ns slices of that calibration (tt, extracted core) the tune DAC took 38 % of the CPU, the extraction of the core (one device for each finger, and the wiring capacitance) 16 % and the comparator 3 %. The run of d55609d took 34.1 minutes and 245 CPU-minutes against 30 and 240, unmet; in it the model bench's filter deck took 81 to 98 s of wall time for its 64 codes, against about 270 s in the run of 6192ff4 (36.2 minutes, 263 CPU-minutes), whose operating points ended in ngspice's transient fallback (doc/failures/ci_time.md). The numerical uncertainty of the adopted setting is 0.09 degree of phase and 0.018 dB of imbalance.
+     - calibrate, tt, signoff sim at commit ee853c9, extracted core. CPU shares, copies of a calibrate run folder of the run of 6192ff4 (Recorded runs outside CI, section 7). .ci/run of 6192ff4 and d55609d under /usr/bin/time. make accuracy (doc/accuracy.md).
    * - SB1
      - The whole circuit held at code 32 gives 0.92 Vpp at 5 GHz from 0.3 Vpp at ff_hot_low against 0.8, and at least 0.83 Vpp (slow, 85 C) at the CI corners at -40 and 85 C. The limiter alone gives at least 0.97 Vpp at ff_hot_low and ss_bcs and 0.98 Vpp at the CI corners against 0.9. Every row of doc/crossings.md that bears on the swing is met at every crossing.
      - main_function_swing, swing, signoff/crossings.toml and signoff/ulliq.toml, make test, extracted core. lim_swing, lim_buf_swing, signoff/blocks.toml and signoff/crossing_blocks.toml, make test, schematic. make crossings at commit c785394, doc/crossings.md.
@@ -226,8 +226,8 @@ The table below gives the present result of each finding and the run that made i
      - S is 0.826 at ss and -40 C (at most 0.93) and 0.960 at ss and 85 C (at most 1.12), and the tail current at rest rises by 12.0 to 14.3 % from -40 to 85 C at the CI corners' processes (10 to 20 %). tail_drain is 0.269 V at slow and 0.258 V at ss_bcs, met, and 0.246 V at ff_hot_low and 0.248 V at avdd_low, unmet by 4 and 2 mV and pending: the limiter current that holds the swing at slow leaves the tails that much short at those two crossings (doc/failures/lim_buf_headroom.md).
      - bias_cml_s_cold, bias_cml_s_hot and bias_cml_rise, bias_gen_scale, make test, schematic. tail_drain, cml_tails, signoff/blocks.toml and signoff/crossing_blocks.toml, make test, schematic.
    * - SB3
-     - done_bracket is 1 at every corner, and at all 42 points of make bracket_sweep, across which the crossing moves by about one code (1.04 by linear interpolation). The error at the strobe after a one-code step is 0.477 mV (0.061 LSB) at slow against 0.3 mV, unmet and pending, nearly all of it settling residue; 0.034 mV at fast against 0.11 mV, met. The fixed error (kick and ripple) at slow is 0.0023 mV against 0.03, met. The low-pass output's error from the clocked comparator at a fixed phase is at most 0.008 mV at the CI corners, and 0.069 and 0.043 mV at ff_wcs and ss_bcs, pending. The comparator's estimated input noise is 227 uV rms at tt, 186 at slow and 264 at fast.
-     - done_bracket, trim_check, make test, extracted core; make bracket_sweep (Recorded runs outside CI, section 6). strobe_step_slow, strobe_step_fast and strobe_fixed, strobe, make test, schematic. det_kick, detector_block, make test, schematic. comparator_noise, signoff sim at tt (this commit's deck) and at commit ee853c9 (doc/decision_error.md, section 4).
+     - done_bracket is 1 at every corner, and at all 42 points of make bracket_sweep, across which the crossing moves by about one code (1.04 by linear interpolation). The error at the strobe after a one-code step is 0.477 mV (0.061 LSB) at slow against 0.3 mV, unmet and pending, nearly all of it settling residue; 0.034 mV at fast against 0.11 mV, met. The fixed error (kick and ripple) at slow is 0.0023 mV against 0.03, met. The low-pass output's error from the clocked comparator at a fixed phase is at most 0.008 mV at the CI corners, and 0.069 and 0.043 mV at ff_wcs and ss_bcs, pending. The comparator's estimated input noise is 227 uV rms at tt, 181 at slow and 264 at fast against the project's row cmp_noise (0.3 mV), met.
+     - done_bracket, trim_check, make test, extracted core; make bracket_sweep (Recorded runs outside CI, section 6). strobe_step_slow, strobe_step_fast and strobe_fixed, strobe, make test, schematic. det_kick, detector_block, make test, schematic. cmp_noise, comparator_noise, make test, schematic (doc/decision_error.md, section 4).
    * - SB4
      - DONE comes 180.29 to 180.40 ns after the release at the three corners against 200 ns. Every whole-circuit run reached its window after DONE. The logic bench (DONE within 180 ns) and the reset test give 0 failures and 0 unknowns, and the routed SAR has 3.66 ns of setup and 0.091 ns of hold slack.
      - done_time, calibrate, make test, extracted core. logic_bench, logic_reset and the flow rows, make test.

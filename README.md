@@ -17,7 +17,7 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit 6192ff4 (2026-12-24), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus. That run ended red only because a goal of signoff/blocks.toml named the comparator's noise estimate, whose bench no row ran; the goal became the row cmp_noise afterwards. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit d55609d (2026-12-24, 07:29 to 08:04 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus, and ended green. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The block rows of the project's own configuration, signoff/blocks.toml, come fro
 | bias_vbn_kick, bias_vb_ppf, bias_vref_current, bias_detector_off | 1 mV, 0.24 to 0.26 V, 50 uA, 0.01 V | 0.0003 mV, 0.2495 V, 40.8 uA, 5.3 uV | met |
 | det_gain, det_ripple, det_settle, det_kick | at least 8 mV/deg, 1 mV, 8 ns, 0.03 mV | 11.51 (tt), 0.84 (fast), 7.43 ns (slow), 0.008 mV (tt) | met |
 | cmp_decision, cmp_errors, cmp_offset | 3 ns, 0, 3.3 mV sigma | 2.23 ns (slow), 0, 1.96 mV | met |
-| cmp_noise (estimate from .noise) | at most 0.3 mV rms | 0.227 mV at tt (signoff sim, not in that run) | met at tt |
+| cmp_noise (estimate from .noise) | at most 0.3 mV rms | 0.264 mV (fast); 0.227 at tt, 0.181 at slow | met |
 | strobe_step_slow, strobe_step_fast, strobe_fixed | 0.3 mV, 0.11 mV, 0.03 mV | 0.477 mV (0.061 LSB), 0.034 mV, 0.0023 mV | strobe_step_slow unmet, pending |
 
 The crossings of the operating ranges (doc/crossings.md) that missed a row in this build or the last are corners of two configurations of the project's own, run in the same CI run. signoff/crossings.toml runs the whole circuit at ff, 85 C, AVDD and DVDD 1.08 V with bcs passives (ff_hot_low), with the core as its extracted layout, and signoff/crossing_blocks.toml runs block rows at the crossings named below.
@@ -134,6 +134,6 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 ## 7. Run time
 
-One calibration at the typical corner, 3.5 GHz and 0.3 Vpp took 275 s of CPU (code 32, 0.506 degree) with the adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, a 1 Tohm node shunt, KLU, 8 ps steps; doc/accuracy.md), run alone at commit f1bb91a with the core as its extracted layout (`signoff sim`, /usr/bin/time), which meets the aim of 5 CPU-minutes. The first build's setting (gear, reltol 1e-4, 4 ps) took about 900 s for the same calibration, and an earlier run of the adopted setting took about 435 s. CPU times on this machine vary from run to run by more than the solver settings do: a 24 ns run of the same deck took between 30 and 43 s of CPU in runs made on 2026-12-23. In such a run the tune DAC and its select drivers took about half the CPU (the deck with the DAC replaced by two fixed sources, tt, extracted core), and the extracted core about a fifth more than its schematic.
+One calibration at the typical corner, 3.5 GHz and 0.3 Vpp took 366 s of CPU (`signoff sim`, commit ee853c9, extracted core), over the aim of 5 CPU-minutes, against 275 s in the second build (commit f1bb91a). The check of code k+1 lengthens every whole-circuit run by 20 ns (10 %), and the circuit grew: the comparator from 33 to 47 MOS devices, each Gilbert cell from 7 to 15, bias_gen from 10 to 19, and signoff's extraction makes a device of every finger of the redrawn core (164 against 34 in its schematic). The adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, a 1 Tohm node shunt, KLU, 8 ps steps; doc/accuracy.md) takes every step at its ceiling, so the cost follows the device count. In 40 ns slices of that calibration the tune DAC took 38 % of the CPU, the core's extraction 16 % and the comparator 3 % (doc/recorded_runs.md, section 7).
 
-The clean-clone run of .ci/run at commit bf9b9af, in a folder made by mktemp, took 23.3 minutes of wall time and 164 CPU-minutes on 8 cores (bash's time around .ci/run, nothing else running), within the project's budget of 240 CPU-minutes (30 minutes on 8 cores) and the 35 minutes and 280 CPU-minutes allowed for this stage. The run of f1bb91a took 26.8 minutes and 187 CPU-minutes (/usr/bin/time, empty HOME), and the run of commit df0815d before them 50 minutes and 363 CPU-minutes. Between the two the 5 GHz runs lost a quarter of their time points (8 ps in place of 6 ps) and the model's filter deck a third of its time, which accounts for about 15 CPU-minutes; the rest of the difference lies in the machine, whose speed varies as stated above, so the margin on the budget is uncertain. The locked rows hold 28 calibration-length runs. By the run folders' times in the f1bb91a run (the shares of the bf9b9af run were not computed), calibrate took 62 % of the whole-circuit simulation time, model 10 %, trim_check 9 %, ripple and detector 6 % each, offset 5 % and swing 2 %, and signoff/blocks.toml 574 s of wall time on two workers. signoff starts the runs in the order of the locked rows, so the 6 GHz calibration of the stretch row starts last, 19 minutes in, and its 7 minutes are the run's tail.
+The clean-clone run of .ci/run at commit d55609d, in a folder made by mktemp with an empty HOME, took 34.1 minutes of wall time and 245 CPU-minutes on 8 cores (/usr/bin/time around .ci/run, nothing else running), over the project's budget of 30 minutes and 240 CPU-minutes. The run of 6192ff4 before it took 36.2 minutes and 263 CPU-minutes; the model bench's filter deck, whose operating points had ended in ngspice's transient fallback, accounts for most of the difference (doc/failures/ci_time.md). The locked rows hold 25 calibration-length runs and the model bench three more, and the crossing configurations add one. make test runs signoff/ulliq.toml on all cores and the other four configurations on two workers each beside it.

@@ -2,7 +2,7 @@
 
 ## 1. What was seen
 
-The clean-clone run of .ci/run at commit 6192ff4 (2026-12-24, /usr/bin/time, empty HOME) took 36.2 minutes of wall time and 263 CPU-minutes (user and system) on the 8-core machine, against the project's aim of 30 minutes and 240 CPU-minutes. The second build's run at commit bf9b9af took 23.3 minutes and 164 CPU-minutes.
+The clean-clone run of .ci/run at commit 6192ff4 (2026-12-24, /usr/bin/time, empty HOME) took 36.2 minutes of wall time and 263 CPU-minutes (user and system) on the 8-core machine, against the project's aim of 30 minutes and 240 CPU-minutes. The second build's run at commit bf9b9af took 23.3 minutes and 164 CPU-minutes. After the fix below, the run of commit d55609d took 34.1 minutes and 245 CPU-minutes.
 
 ## 2. Cause
 
@@ -14,8 +14,8 @@ The model bench's filter deck spent about 4 s on each of its 64 operating points
 
 ## 3. Fix so far
 
-The filter deck of scripts/model.tcl takes the 1 Tohm node shunt of the whole-circuit benches, which converges each operating point by plain Newton in about 1.3 s and moved the transfer at the codes tried by at most 5e-5. That saves about 9 CPU-minutes. The crossing configurations are kept in CI, as the rows that missed there require.
+The filter deck of scripts/model.tcl takes the 1 Tohm node shunt of the whole-circuit benches, which converges each operating point by plain Newton in about 1.3 s and moved the transfer at the codes tried by at most 5e-5. In the run of d55609d the deck took 81 to 98 s of wall time for its 64 codes at each frequency, against about 270 s before, about 9 CPU-minutes in all by this estimate; the runs of 6192ff4 and d55609d differ by 18 CPU-minutes and 2.1 minutes of wall time, and CPU times on this machine vary between runs. The crossing configurations are kept in CI, as the rows that missed there require.
 
 ## 4. What is left
 
-The aim is missed by about 6 minutes. The way left is the device count of the tune DAC (170 MOS devices and 67 rppd segments, of which 32 MOS devices are select inverters), and the number of devices that the core's extraction produces, both product changes that need their own benches run again. Neither was attempted here.
+The aim is missed by about 4 minutes and 5 CPU-minutes. The way left is the device count of the tune DAC (170 MOS devices and 67 rppd segments, of which 32 MOS devices are select inverters), and the number of devices that the core's extraction produces, both product changes that need their own benches run again. Neither was attempted here.
