@@ -7,6 +7,7 @@ bias_gen_scale: CML tail current and its product with the load
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/xschem/bias_gen.spice
+.include ../build/xschem/lim_buf.spice
 
 * I times R of limiter stage 1 in the second build at tt (this deck on the
 * bias_gen of commit 8b5691e: 185.5 uA into 4274 ohm). S is the product at the
@@ -26,47 +27,43 @@ vdet   det_en  0      0
 xbias  ibias vref det_en vbn vbn_det vb_ppf vg avdd 0 bias_gen
 
 * ------------------------------------------------------------------------------
-* Limiter stage 1 at rest: its pair on VG, its loads and its tail on VBN, and a
-* copy of the load resistor for its value
+* lim_buf itself at rest, its inputs on a DC level behind the coupling
+* capacitors. Stage 1's tail current is read from its tail device, and I times
+* R is the sum of the two load drops, each load carrying half the tail.
 * ------------------------------------------------------------------------------
-xr1p   avdd    d1n    0      rppd w=0.5e-6 l=8.14e-6 m=1 b=0
-xr1n   avdd    d1p    0      rppd w=0.5e-6 l=8.14e-6 m=1 b=0
-xm1p   d1n     vg     s1     0 sg13_lv_nmos w=3.4u l=0.13u ng=2
-xm1n   d1p     vg     s1     0 sg13_lv_nmos w=3.4u l=0.13u ng=2
-vtail  s1      tail   0
-xtail  tail    vbn    0      0 sg13_lv_nmos w=7u l=1u ng=1
-vload  load    0      0.1
-xload  load    0      0      rppd w=0.5e-6 l=8.14e-6 m=1 b=0
+vin    in      0      0.6
+xlim   in in vbn vg outp outn avdd 0 lim_buf
 
 .control
 set num_threads=1
 
 * at the corner
 op
-let tail_ua  = 1e6 * i(vtail)
-let load_ohm = -0.1 / i(vload)
-let cml_s    = 1e-6 * tail_ua * load_ohm / ir_ref
+let tail_ua  = 1e6 * @n.xlim.xmt1.nsg13_lv_nmos[ids]
+let drops    = 2 * v(avdd) - v(xlim.d1p) - v(xlim.d1n)
+let load_ohm = drops / (1e-6 * tail_ua)
+let cml_s    = drops / ir_ref
 echo "bias_cml_tail_ua = $&tail_ua"
 echo "bias_cml_load_ohm = $&load_ohm"
 echo "bias_cml_s = $&cml_s"
 echo "bias_vg_v = $&v(vg)"
 echo "bias_vbn_v = $&v(vbn)"
-echo "bias_cml_tail_v = $&v(tail)"
+echo "bias_cml_tail_v = $&v(xlim.s1)"
 
 * the corner's process, supply and passives at both ends of the range; each op
 * opens a plot of its own, so the cold figures are carried in variables
 option temp=-40
 op
-let cold_ua = 1e6 * i(vtail)
-let cold_s  = cold_ua * 1e-6 * (-0.1 / i(vload)) / ir_ref
+let cold_ua = 1e6 * @n.xlim.xmt1.nsg13_lv_nmos[ids]
+let cold_s  = (2 * v(avdd) - v(xlim.d1p) - v(xlim.d1n)) / ir_ref
 set cold_ua = "$&cold_ua"
 set cold_s  = "$&cold_s"
 set cold_vg = "$&v(vg)"
 
 option temp=85
 op
-let hot_ua   = 1e6 * i(vtail)
-let hot_s    = hot_ua * 1e-6 * (-0.1 / i(vload)) / ir_ref
+let hot_ua   = 1e6 * @n.xlim.xmt1.nsg13_lv_nmos[ids]
+let hot_s    = (2 * v(avdd) - v(xlim.d1p) - v(xlim.d1n)) / ir_ref
 let rise_pct = 100 * (hot_ua / $cold_ua - 1)
 echo "bias_cml_s_cold = $cold_s"
 echo "bias_cml_s_hot = $&hot_s"

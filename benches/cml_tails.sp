@@ -11,6 +11,8 @@ cml_tails: least drain voltage of every CML tail over the swing
 .include ../build/xschem/ppf.spice
 .include ../build/xschem/lim_buf.spice
 .include ../build/xschem/gilbert.spice
+.include ../build/xschem/lpf.spice
+.include phase_load.spice
 
 .param flo=5e9 alo=0.6
 .option method=gear reltol=1e-4
@@ -49,14 +51,8 @@ rtuneq tune_q_s tune_q 14k
 cdaci  tune_i  0      70f
 cdacq  tune_q  0      70f
 
-* low-pass input and mixer switches
-cgil   gil_p   gil_n  300f
-.subckt phase_load g vsw
-xsw1   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xsw2   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
-rds    ds vsw   25
-cwire  g  0     35f
-.ends
+* the low-pass behind the detector, and the mixer switches
+xlpf   gil_p gil_n lpf_p lpf_n 0 lpf
 vsw    vsw_s   0      0.6
 rsw    vsw_s   vsw    0.1
 xlip   i_p vsw phase_load

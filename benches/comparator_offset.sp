@@ -11,6 +11,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/xschem/comparator.spice
+.include ../build/xschem/lpf.spice
 .param vdd=1.2 dvdd=1.2 cmp_cm=0.73
 .param input=0
 .option method=gear reltol=1e-4
@@ -28,20 +29,16 @@ ven   en_src   0    {dvdd}
 ren   en_src   det_en 50
 
 *-------------------------------------------------------------------------------
-* DC input behind the last two low-pass sections
+* DC input behind the low-pass
 *-------------------------------------------------------------------------------
 * The low-pass output common mode is cmp_cm (0.73 V at tt, 0.60 at slow,
 * 0.88 at fast, detector_block deck). input is the differential voltage in mV.
+* The product's low-pass sits between the source and the comparator, so its
+* kick sees the sections that it sees in the macro; the detector's own output
+* resistance in front of the first capacitor is left out.
 vdp   inp_src 0    {cmp_cm + input / 2000}
 vdn   inn_src 0    {cmp_cm - input / 2000}
-rmidp inp_src midp 2.4k
-rmidn inn_src midn 2.4k
-cmidp midp    0    72f
-cmidn midn    0    72f
-rinp  midp    inp  8.4k
-rinn  midn    inn  8.4k
-cinp  inp     0    40f
-cinn  inn     0    40f
+xlpf  inp_src inn_src inp inn 0 lpf
 
 xdut  inp inn clk det_en out avdd 0 dvdd 0 comparator
 cout  out 0 10f

@@ -10,6 +10,7 @@ frontend_ripple: filter output phase modulation from AVDD ripple
 .include ../build/xschem/lo_inbuf.spice
 .include ../build/xschem/ppf.spice
 .include ../build/xschem/lim_buf.spice
+.include phase_load.spice
 
 .param flo=5e9 alo=0.3
 .option method=gear reltol=1e-4
@@ -71,12 +72,6 @@ ctuneq tune_q  0      20f
 xlimi  oi_p oi_n vbn vg i_p i_n quiet 0 lim_buf
 xlimq  oq_p oq_n vbn vg q_p q_n quiet 0 lim_buf
 
-.subckt phase_load g vsw
-xsw1   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xsw2   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
-rds    ds vsw   25
-cwire  g  0     35f
-.ends
 vsw    vsw_s   0      0.6
 rsw    vsw_s   vsw    0.1
 xlip   i_p vsw phase_load

@@ -9,6 +9,8 @@ lim_buf_ripple: limiter phase modulation from AVDD ripple
 .include ../build/xschem/bias_gen.spice
 .include ../build/xschem/lim_buf.spice
 .include ../build/xschem/gilbert.spice
+.include ../build/xschem/lpf.spice
+.include phase_load.spice
 
 * Filter outputs at 5 GHz and 0.3 Vpp of LO, differential peak to peak
 * (frontend_ripple deck at tt and slow: I about 0.1 V, Q 0.14 to 0.17 V)
@@ -47,12 +49,6 @@ xlimq  oq_p oq_n vbn vg q_p q_n avdd 0 lim_buf
 * ------------------------------------------------------------------------------
 * Mixer switches, wiring and the detector, which is off after DONE
 * ------------------------------------------------------------------------------
-.subckt phase_load g vsw
-xsw1   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xsw2   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
-rds    ds vsw   25
-cwire  g  0     35f
-.ends
 vsw    vsw_s   0      0.6
 rsw    vsw_s   vsw    0.1
 xlip   i_p vsw phase_load
@@ -61,6 +57,7 @@ xlqp   q_p vsw phase_load
 xlqn   q_n vsw phase_load
 xgila  i_p i_n q_p q_n gil_p gil_n vbn_det vref avdd 0 gilbert
 xgilb  q_p q_n i_p i_n gil_p gil_n vbn_det vref avdd 0 gilbert
+xlpf   gil_p gil_n lpf_p lpf_n 0 lpf
 
 .control
 set num_threads=1

@@ -11,6 +11,8 @@ lim_buf_swing: limiter output swing behind lo_inbuf and ppf
 .include ../build/xschem/ppf.spice
 .include ../build/xschem/lim_buf.spice
 .include ../build/xschem/gilbert.spice
+.include ../build/xschem/lpf.spice
+.include phase_load.spice
 
 .param flo=5e9 alo=0.3
 .csparam flo={flo}
@@ -40,21 +42,15 @@ xlimi  oi_p oi_n vbn vg i_p i_n avdd 0 lim_buf
 xlimq  oq_p oq_n vbn vg q_p q_n avdd 0 lim_buf
 
 * switch gates and wiring per phase
-.subckt phase_load g vsw
-xsw1   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xsw2   ds g ds 0 sg13_lv_nmos w=10u l=0.13u ng=1
-rds    ds vsw   25
-cwire  g  0     35f
-.ends
 xlip   i_p vsw phase_load
 xlin   i_n vsw phase_load
 xlqp   q_p vsw phase_load
 xlqn   q_n vsw phase_load
 
-* detector, on as during the search, with the low-pass's first capacitor
+* detector, on as during the search, with the low-pass behind it
 xgila  i_p i_n q_p q_n gil_p gil_n vbn_det vref avdd 0 gilbert
 xgilb  q_p q_n i_p i_n gil_p gil_n vbn_det vref avdd 0 gilbert
-cgil   gil_p gil_n 140f
+xlpf   gil_p gil_n lpf_p lpf_n 0 lpf
 
 .control
 set num_threads=1

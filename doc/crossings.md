@@ -16,7 +16,7 @@ The corners of the sign-off configurations pair slow transistors with a low supp
 
 ## 2. Results
 
-All figures below come from one `make crossings` run on 2026-12-24 at commit c785394, from schematic netlists except the whole circuit's swing, which simulates the core as its extracted layout. Rows that stand at named corners in CI (lim_imbalance, the ripple shares, det_gain) are printed here at every crossing for information. The table below gives each row's figure at each crossing, and a figure in bold misses a row that applies there.
+All figures below, except the S and tail current rise rows, come from one `make crossings` run on 2026-12-24 at commit c785394, from schematic netlists except the whole circuit's swing, which simulates the core as its extracted layout. Rows that stand at named corners in CI (lim_imbalance, the ripple shares, det_gain) are printed here at every crossing for information. The table below gives each row's figure at each crossing, and a figure in bold misses a row that applies there.
 
 | Row (limit) | ss_hot_low | ff_hot_low | ff_cold_high | ss_bcs | ff_wcs | avdd_low | dvdd_low |
 |---|---|---|---|---|---|---|---|
@@ -27,8 +27,8 @@ All figures below come from one `make crossings` run on 2026-12-24 at commit c78
 | inbuf_hd3, 2.4 GHz, 0.6 Vpp (at most 3 %) | 1.44 | 2.23 | 0.41 | 0.84 | 0.80 | 1.28 | 0.55 |
 | tail_drain, 2.4 GHz, 0.6 Vpp (at least 0.25 V) | 0.267 | **0.246** | 0.291 | 0.258 | 0.284 | **0.248** | 0.309 |
 | tail_drain, 5 GHz, 0.6 Vpp | 0.283 | 0.274 | 0.301 | 0.266 | 0.300 | 0.280 | 0.318 |
-| S, stage 1 at rest over the second build at tt | 0.960 | 1.112 | 1.060 | 0.813 | 1.209 | 0.991 | 1.039 |
-| tail current rise from -40 to 85 C at the crossing's process | 14.3 % | 7.8 % | 9.3 % | 12.1 % | 10.8 % | 11.1 % | 12.4 % |
+| S, stage 1 at rest over the second build at tt (bias_gen_scale on lim_buf itself, signoff sim 2026-12-24) | 1.016 | 1.169 | 1.130 | 0.868 | 1.276 | 1.052 | 1.106 |
+| tail current rise from -40 to 85 C at the crossing's process (the same runs) | 13.1 % | 6.4 % | 8.0 % | 10.6 % | 9.6 % | 9.7 % | 11.2 % |
 | lim_swing, 5 GHz, -40 C (at least 0.9 Vpp) | 0.980 | 1.134 | 1.396 | 1.068 | 1.281 | 1.071 | 1.236 |
 | lim_swing, 5 GHz, 85 C | 0.990 | 0.973 | 1.441 | 1.024 | 1.360 | 0.984 | 1.335 |
 | lim_imbalance_5g (at most 0.3 dB) | 0.176 | 0.293 | 0.001 | 0.011 | 0.007 | 0.045 | 0.002 |
