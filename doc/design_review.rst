@@ -128,9 +128,9 @@ The plan was reviewed against the specification before design work began, and a 
    * - SB2
      - A tail current flat over temperature cannot hold the slow tails (S at most about 0.93 at ss and -40 C for 0.25 V of tail drain) and the hot crossing's swing (S of 1.0 to 1.12 at ff and 85 C) together.
      - Serious
-     - The V/R bias of SB1 raises the tail current by 12 to 14 % from -40 to 85 C at a given process. The bias_gen_scale bench prints S at -40 and 85 C and the rise, held by the project's rows bias_cml_s_cold (at most 0.93), bias_cml_s_hot (at most 1.12) and bias_cml_rise (10 to 20 %).
+     - The V/R bias of SB1 raises the tail current by 8 to 13 % from -40 to 85 C at a given process. The bias_gen_scale bench prints S at -40 and 85 C and the rise, held by the project's rows bias_cml_s_cold (at most 0.93), bias_cml_s_hot (at most 1.12) and bias_cml_rise (10 to 20 %).
      - bias_gen_scale with its three rows; tail_drain (cml_tails) at every corner and at ss_bcs, ff_hot_low and avdd_low in signoff/crossing_blocks.toml.
-     - S and the rise met. tail_drain met at slow and ss_bcs, unmet by 2 and 4 mV at avdd_low and ff_hot_low, pending.
+     - S met. The rise met at tt and slow, unmet at fast. tail_drain met at slow and ss_bcs, unmet by 2 and 4 mV at avdd_low and ff_hot_low. The misses are pending.
    * - SB3
      - trim_check at slow ended one code below the crossing, because the sixth trial was decided in the decay of the comparator's reset kick (-0.38 mV at the strobe against about +0.1 mV settled).
      - Serious
@@ -159,7 +159,7 @@ The plan was reviewed against the specification before design work began, and a 
 2. Results
 ==========
 
-The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the clean-clone run of .ci/run at commit d55609d (2026-12-24), which ended green. It simulated the whole circuit (signoff/ulliq.toml and signoff/crossings.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml and signoff/crossing_blocks.toml) from schematics. Block figures are the worst over the corners each row names. The run of 6192ff4 before it gave the same figures, except the model agreement and the comparator's noise, which it did not run as a row.
+The table below gives the present result of each finding and the run that made it. Unless a cell says otherwise, make test means the clean-clone run of .ci/run at commit 68a5cdb (2026-12-24), which ended green. It simulated the whole circuit (signoff/ulliq.toml and signoff/crossings.toml) with the core as its extracted layout (capacitance only), the other blocks from their schematics and the SAR in Icarus, and the block rows (signoff/blocks.toml and signoff/crossing_blocks.toml) from schematics. Block figures are the worst over the corners each row names. The runs of 6192ff4 and d55609d before it gave the same whole-circuit figures within 0.005 degree; the block benches changed in 68a5cdb (limiters loaded by the product low-pass, bias_gen_scale on lim_buf itself, the comparator offset behind the product low-pass), which moved the block figures quoted below by at most 0.002 in their units, apart from S, the tail current rise and cmp_offset.
 
 .. list-table::
    :header-rows: 1
@@ -178,13 +178,13 @@ The table below gives the present result of each finding and the run that made i
      - The span is at least 9.07 degrees (fast), the largest step 0.71 degree (slow), with no reversal, so the rows are met at the CI corners. At ss, 85 C and 1.08 V (ss_hot_low) the span is 6.82 degrees, unmet after three attempts and pending (doc/failures/ppf_span_hot.md). The drawn filter's I/Q error at code 32 and 3.5 GHz is 1.023, 1.018 and 1.055 degrees at tt, slow and fast against 2.0. The full-drive transient sweep of every code is not written and stands in signoff/pending.
      - ppf_span, ppf_step and ppf_reversals, ppf_codes, make test, schematic, small-signal with ideal tap voltages; ppf_span at ss_hot_low, signoff/crossing_blocks.toml, make test. core_filter_phase, core_phase, signoff/core.toml in make test, extracted core, small-signal.
    * - DR4
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 366 s of CPU, against 275 s on the second build and about 900 s with the first build's setting. The run of d55609d took 34.1 minutes of wall time and 245 CPU-minutes on 8 cores, over the aim of 30 minutes and 240 CPU-minutes (BR9).
-     - calibrate, tt, signoff sim at commit ee853c9, extracted core. .ci/run of d55609d under /usr/bin/time.
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 366 s of CPU, against 275 s on the second build and about 900 s with the first build's setting. The run of 68a5cdb took 32.6 minutes of wall time and 236 CPU-minutes on 8 cores, within 240 CPU-minutes and over 30 minutes (BR9).
+     - calibrate, tt, signoff sim at commit ee853c9, extracted core. .ci/run of 68a5cdb under time.
    * - DR5
      - Output imbalance from 140 mVpp with 6.5 dB more on the other limiter is at most 0.008 dB at 5 GHz and 0.001 dB at 2.4 GHz against 0.3 dB, and 0.293 dB at ff_hot_low, met. The whole-circuit imbalance after calibration is at most 0.123 dB at tt, 0.148 dB at slow and 0.103 dB at fast against 0.5 dB, and 0.182 dB at ff_hot_low and 5 GHz. The AM-to-PM between the two limiters was measured on the first build only.
      - lim_imbalance_5g and lim_imbalance_2g4, lim_buf_imbalance, make test, schematic, and lim_imbalance_5g at ff_hot_low, signoff/crossing_blocks.toml. amplitude_imbalance, calibrate, 0.3 Vpp, make test, extracted core, and at ff_hot_low in signoff/crossings.toml.
    * - DR6
-     - The worst clock-to-output delay at 0.5 mV of overdrive is 2.23 ns (slow) over common modes of 0.55 to 0.9 V, with no wrong decision. The comparator offset is 1.96 mV sigma at tt against 3.3 mV. All three rows are met.
+     - The worst clock-to-output delay at 0.5 mV of overdrive is 2.23 ns (slow) over common modes of 0.55 to 0.9 V, with no wrong decision. The comparator offset is 2.32 mV sigma at tt against 3.3 mV, with the product low-pass between source and comparator. All three rows are met.
      - cmp_decision and cmp_errors, comparator_cm, and cmp_offset, comparator_offset (16 seeds), make test, schematic.
    * - DR7
      - The logic bench searches against a comparator stuck at each level, requires the railed code, DONE within 180 ns and the detector off, and gives 0 failures. With the LO starting 100 ns after release the second build ended at code 7 with 11.3 degrees of error, not railed, because the LO arrived before the fourth decision; the run was not repeated on this build. The railed signature covers only an LO that is absent for the whole search, and the case stands in signoff/pending. The README, section Operation, asks for the LO 20 ns before release, and the whole-circuit benches start it 11 ns before.
@@ -193,7 +193,7 @@ The table below gives the present result of each finding and the run that made i
      - The third harmonic of the filter drive at 600 mVpp and 2.4 GHz is at most 1.05 percent (slow) against 3, and 2.23 percent at ff_hot_low (make crossings), met. The whole circuit calibrates from 0.6 Vpp at 3.5 GHz, tt, to code 31 with 0.70 degree of error. The full-drive calibrations at the band edges were recorded on the second build and not run again.
      - inbuf_hd3, inbuf_harmonics with the filter as load, make test, schematic; doc/crossings.md. main_function_typical, calibrate, make test, extracted core. make full_drive, second build (Recorded runs outside CI, section 5).
    * - BR1
-     - The ripple modulation of the whole circuit is 0.74 degree at tt and 0.67 at slow against 1.0, met. The least CML tail drain voltage at slow is 0.269 V against 0.25 V, met, and at the crossings 0.258 V (ss_bcs), 0.246 V (ff_hot_low) and 0.248 V (avdd_low), the last two pending. The limiters alone give 0.445 degree at tt and 0.357 at slow against 0.3 each, so lim_ripple_pm is unmet and pending. The smaller limiter swing is at least 0.98 Vpp at the CI corners at -40 and 85 C, and 0.97 Vpp at ff_hot_low, against 0.9.
+     - The ripple modulation of the whole circuit is 0.74 degree at tt and 0.67 at slow against 1.0, met. The least CML tail drain voltage at slow is 0.269 V against 0.25 V, met, and at the crossings 0.258 V (ss_bcs), 0.246 V (ff_hot_low) and 0.248 V (avdd_low), the last two pending. The limiters alone give 0.444 degree at tt and 0.355 at slow against 0.3 each, so lim_ripple_pm is unmet and pending. The smaller limiter swing is at least 0.98 Vpp at the CI corners at -40 and 85 C, and 0.97 Vpp at ff_hot_low, against 0.9.
      - supply_ripple, ripple, 5 GHz, 0.3 Vpp, extracted core, make test. tail_drain, cml_tails, 0.6 Vpp, make test (signoff/blocks.toml and signoff/crossing_blocks.toml), schematic. lim_ripple_pm, lim_buf_ripple, and lim_swing, lim_buf_swing, make test, schematic.
    * - BR2
      - The front end gives 0.244 degree at tt and 0.237 at slow against its 0.2 share, so frontend_ripple_pm is unmet and pending. The common-mode ripple on the driven inputs and the test run with an ideal TUNE_I copy were measured on the second build's buffer (doc/failures/inbuf_ripple.md).
@@ -217,13 +217,13 @@ The table below gives the present result of each finding and the run that made i
      - logic_reset gives 0 unknowns over every sample from 0.1 ns after the power-on edge, met. The planted faults of signoff/ulliq.toml, logic_done_unreset among them, were caught.
      - logic_reset, logic bench, and the faults check of signoff/ulliq.toml (2 of 2), make test, Icarus.
    * - BR9
-     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 366 s of CPU against the aim of 300 s, unmet. In 40 ns slices of that calibration (tt, extracted core) the tune DAC took 38 % of the CPU, the extraction of the core (one device for each finger, and the wiring capacitance) 16 % and the comparator 3 %. The run of d55609d took 34.1 minutes and 245 CPU-minutes against 30 and 240, unmet; in it the model bench's filter deck took 81 to 98 s of wall time for its 64 codes, against about 270 s in the run of 6192ff4 (36.2 minutes, 263 CPU-minutes), whose operating points ended in ngspice's transient fallback (doc/failures/ci_time.md). The numerical uncertainty of the adopted setting is 0.09 degree of phase and 0.018 dB of imbalance.
-     - calibrate, tt, signoff sim at commit ee853c9, extracted core. CPU shares, copies of a calibrate run folder of the run of 6192ff4 (Recorded runs outside CI, section 7). .ci/run of 6192ff4 and d55609d under /usr/bin/time. make accuracy (doc/accuracy.md).
+     - One calibration at tt, 3.5 GHz and 0.3 Vpp took 366 s of CPU against the aim of 300 s, unmet. In 40 ns slices of that calibration (tt, extracted core) the tune DAC took 38 % of the CPU, the extraction of the core (one device for each finger, and the wiring capacitance) 16 % and the comparator 3 %. The run of 68a5cdb took 32.6 minutes and 236 CPU-minutes against 30 and 240, so the wall time is unmet and the CPU time met; in the run of d55609d (34.1 minutes, 245 CPU-minutes) the model bench's filter deck took 81 to 98 s of wall time for its 64 codes, against about 270 s in the run of 6192ff4 (36.2 minutes, 263 CPU-minutes), whose operating points ended in ngspice's transient fallback (doc/failures/ci_time.md). The numerical uncertainty of the adopted setting is 0.09 degree of phase and 0.018 dB of imbalance.
+     - calibrate, tt, signoff sim at commit ee853c9, extracted core. CPU shares, copies of a calibrate run folder of the run of 6192ff4 (Recorded runs outside CI, section 7). .ci/run of 6192ff4 and d55609d under /usr/bin/time and of 68a5cdb under time. make accuracy (doc/accuracy.md).
    * - SB1
      - The whole circuit held at code 32 gives 0.92 Vpp at 5 GHz from 0.3 Vpp at ff_hot_low against 0.8, and at least 0.83 Vpp (slow, 85 C) at the CI corners at -40 and 85 C. The limiter alone gives at least 0.97 Vpp at ff_hot_low and ss_bcs and 0.98 Vpp at the CI corners against 0.9. Every row of doc/crossings.md that bears on the swing is met at every crossing.
      - main_function_swing, swing, signoff/crossings.toml and signoff/ulliq.toml, make test, extracted core. lim_swing, lim_buf_swing, signoff/blocks.toml and signoff/crossing_blocks.toml, make test, schematic. make crossings at commit c785394, doc/crossings.md.
    * - SB2
-     - S is 0.826 at ss and -40 C (at most 0.93) and 0.960 at ss and 85 C (at most 1.12), and the tail current at rest rises by 12.0 to 14.3 % from -40 to 85 C at the CI corners' processes (10 to 20 %). tail_drain is 0.269 V at slow and 0.258 V at ss_bcs, met, and 0.246 V at ff_hot_low and 0.248 V at avdd_low, unmet by 4 and 2 mV and pending: the limiter current that holds the swing at slow leaves the tails that much short at those two crossings (doc/failures/lim_buf_headroom.md).
+     - S is 0.883 at ss and -40 C (at most 0.93) and 1.015 at ss and 85 C (at most 1.12), and the tail current at rest rises by 10.8 % at tt and 13.1 % at slow (10 to 20 %), met, and 7.99 % at fast, unmet and pending (doc/failures/bias_tail_slope.md, section 4). tail_drain is 0.269 V at slow and 0.258 V at ss_bcs, met, and 0.246 V at ff_hot_low and 0.248 V at avdd_low, unmet by 4 and 2 mV and pending: the limiter current that holds the swing at slow leaves the tails that much short at those two crossings (doc/failures/lim_buf_headroom.md).
      - bias_cml_s_cold, bias_cml_s_hot and bias_cml_rise, bias_gen_scale, make test, schematic. tail_drain, cml_tails, signoff/blocks.toml and signoff/crossing_blocks.toml, make test, schematic.
    * - SB3
      - done_bracket is 1 at every corner, and at all 42 points of make bracket_sweep, across which the crossing moves by about one code (1.04 by linear interpolation). The error at the strobe after a one-code step is 0.477 mV (0.061 LSB) at slow against 0.3 mV, unmet and pending, nearly all of it settling residue; 0.034 mV at fast against 0.11 mV, met. The fixed error (kick and ripple) at slow is 0.0023 mV against 0.03, met. The low-pass output's error from the clocked comparator at a fixed phase is at most 0.008 mV at the CI corners, and 0.069 and 0.043 mV at ff_wcs and ss_bcs, pending. The comparator's estimated input noise is 227 uV rms at tt, 181 at slow and 264 at fast against the project's row cmp_noise (0.3 mV), met.

@@ -168,7 +168,7 @@ C {lab_pin.sym} 1220 -450 0 1 {name=l87 lab=AVDD}
 C {lab_pin.sym} 1180 -420 0 0 {name=l88 lab=PD}
 C {lab_pin.sym} 1220 -390 0 1 {name=l89 lab=PD}
 C {lab_pin.sym} 1220 -420 0 1 {name=l90 lab=AVDD}
-T {pmos diode} 1250 -380 0 0 0.2 0.2 {}
+T {pmos diode, 8 um at L=1u: the density of MPM, so the mirror is 1:1 before its 6 %} 1250 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -260 0 0 {name=MPM l=1u w=8.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -290 0 1 {name=l91 lab=AVDD}
 C {lab_pin.sym} 220 -260 0 0 {name=l92 lab=PD}

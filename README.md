@@ -17,7 +17,7 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit d55609d (2026-12-24, 07:29 to 08:04 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus, and ended green. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit 68a5cdb (2026-12-24, 08:17 to 08:50 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus, and ended green. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -51,17 +51,18 @@ The block rows of the project's own configuration, signoff/blocks.toml, come fro
 | tail_drain | at least 0.25 V | 0.269 V (slow, 2.4 GHz, 0.6 Vpp) | met |
 | lim_swing | at least 0.9 Vpp | 0.98 (slow, -40 C) | met |
 | frontend_ripple_pm | at most 0.2 deg | 0.24 (tt) | unmet, pending |
-| lim_ripple_pm | at most 0.3 deg | 0.45 (tt) | unmet, pending |
+| lim_ripple_pm | at most 0.3 deg | 0.44 (tt) | unmet, pending |
 | dac_settle, dac_tap_error | at most 8 ns, 1 mV | 7.86 ns (slow), 0.19 mV | met |
 | dac_vref_current | at most 250 uA | 216 (fast) | met |
-| bias_cml_s_cold, bias_cml_s_hot, bias_cml_rise | at most 0.93, at most 1.12, 10 to 20 % | 0.826, 0.960, 12.0 to 14.3 % | met |
+| bias_cml_s_cold, bias_cml_s_hot | at most 0.93, at most 1.12 (slow) | 0.883, 1.015 | met |
+| bias_cml_rise | 10 to 20 % | 10.8 (tt), 13.1 (slow), 7.99 (fast) | unmet at fast, pending |
 | bias_vbn_kick, bias_vb_ppf, bias_vref_current, bias_detector_off | 1 mV, 0.24 to 0.26 V, 50 uA, 0.01 V | 0.0003 mV, 0.2495 V, 40.8 uA, 5.3 uV | met |
 | det_gain, det_ripple, det_settle, det_kick | at least 8 mV/deg, 1 mV, 8 ns, 0.03 mV | 11.51 (tt), 0.84 (fast), 7.43 ns (slow), 0.008 mV (tt) | met |
-| cmp_decision, cmp_errors, cmp_offset | 3 ns, 0, 3.3 mV sigma | 2.23 ns (slow), 0, 1.96 mV | met |
+| cmp_decision, cmp_errors, cmp_offset | 3 ns, 0, 3.3 mV sigma | 2.23 ns (slow), 0, 2.32 mV (behind the product low-pass) | met |
 | cmp_noise (estimate from .noise) | at most 0.3 mV rms | 0.264 mV (fast); 0.227 at tt, 0.181 at slow | met |
 | strobe_step_slow, strobe_step_fast, strobe_fixed | 0.3 mV, 0.11 mV, 0.03 mV | 0.477 mV (0.061 LSB), 0.034 mV, 0.0023 mV | strobe_step_slow unmet, pending |
 
-The crossings of the operating ranges (doc/crossings.md) that missed a row in this build or the last are corners of two configurations of the project's own, run in the same CI run. signoff/crossings.toml runs the whole circuit at ff, 85 C, AVDD and DVDD 1.08 V with bcs passives (ff_hot_low), with the core as its extracted layout, and signoff/crossing_blocks.toml runs block rows at the crossings named below.
+The crossings of the operating ranges (doc/crossings.md) that missed a row in this build or the last are corners of two configurations of the project's own, run in the same CI run. signoff/crossings.toml runs the whole circuit at ff, 85 C, AVDD and DVDD 1.08 V with bcs passives (ff_hot_low), with the core as its extracted layout, and signoff/crossing_blocks.toml runs block rows at the crossings named below from schematic netlists. The first three rows below are whole-circuit figures on the extracted core, the others block figures on schematics.
 
 | Row | Crossing | Limit | Figure | Status |
 |---|---|---|---|---|
@@ -136,4 +137,4 @@ The project needs xschem, ngspice with XSPICE d_cosim, Icarus Verilog, tclsh wit
 
 One calibration at the typical corner, 3.5 GHz and 0.3 Vpp took 366 s of CPU (`signoff sim`, commit ee853c9, extracted core), over the aim of 5 CPU-minutes, against 275 s in the second build (commit f1bb91a). The check of code k+1 lengthens every whole-circuit run by 20 ns (10 %), and the circuit grew: the comparator from 33 to 47 MOS devices, each Gilbert cell from 7 to 15, bias_gen from 10 to 19, and signoff's extraction makes a device of every finger of the redrawn core (164 against 34 in its schematic). The adopted solver (trapezoidal, reltol 1e-3, abstol 1e-10, a 1 Tohm node shunt, KLU, 8 ps steps; doc/accuracy.md) takes every step at its ceiling, so the cost follows the device count. In 40 ns slices of that calibration the tune DAC took 38 % of the CPU, the core's extraction 16 % and the comparator 3 % (doc/recorded_runs.md, section 7).
 
-The clean-clone run of .ci/run at commit d55609d, in a folder made by mktemp with an empty HOME, took 34.1 minutes of wall time and 245 CPU-minutes on 8 cores (/usr/bin/time around .ci/run, nothing else running), over the project's budget of 30 minutes and 240 CPU-minutes. The run of 6192ff4 before it took 36.2 minutes and 263 CPU-minutes; the model bench's filter deck, whose operating points had ended in ngspice's transient fallback, accounts for most of the difference (doc/failures/ci_time.md). The locked rows hold 25 calibration-length runs and the model bench three more, and the crossing configurations add one. make test runs signoff/ulliq.toml on all cores and the other four configurations on two workers each beside it.
+The clean-clone run of .ci/run at commit 68a5cdb, in a folder made by mktemp with an empty HOME (`time bash .ci/run`), took 32.6 minutes of wall time and 236 CPU-minutes (user 235.2, system 1.1) on 8 cores. That is within the project's budget of 240 CPU-minutes, with 4 minutes to spare, but over the 30 minutes that budget implies on 8 cores: the runs do not fill all eight cores to the end (doc/failures/ci_time.md). The project's tcltest suite ran once beside it during its first minute. The run of d55609d before it took 34.1 minutes and 245 CPU-minutes, and that of 6192ff4 36.2 minutes and 263 CPU-minutes; the model bench's filter deck, whose operating points had ended in ngspice's transient fallback until d55609d, accounts for most of the difference between the last two, and CPU times on this machine vary between runs. The locked rows hold 25 calibration-length runs and the model bench three more, and the crossing configurations add one. make test runs signoff/ulliq.toml on all cores and the other four configurations on two workers each beside it.

@@ -2,7 +2,7 @@
 
 ## 1. What was seen
 
-The clean-clone run of .ci/run at commit 6192ff4 (2026-12-24, /usr/bin/time, empty HOME) took 36.2 minutes of wall time and 263 CPU-minutes (user and system) on the 8-core machine, against the project's aim of 30 minutes and 240 CPU-minutes. The second build's run at commit bf9b9af took 23.3 minutes and 164 CPU-minutes. After the fix below, the run of commit d55609d took 34.1 minutes and 245 CPU-minutes.
+The clean-clone run of .ci/run at commit 6192ff4 (2026-12-24, /usr/bin/time, empty HOME) took 36.2 minutes of wall time and 263 CPU-minutes (user and system) on the 8-core machine, against the project's aim of 30 minutes and 240 CPU-minutes. The second build's run at commit bf9b9af took 23.3 minutes and 164 CPU-minutes. After the fix below, the run of commit d55609d took 34.1 minutes and 245 CPU-minutes, and the run of 68a5cdb 32.6 minutes and 236 CPU-minutes.
 
 ## 2. Cause
 
@@ -18,4 +18,4 @@ The filter deck of scripts/model.tcl takes the 1 Tohm node shunt of the whole-ci
 
 ## 4. What is left
 
-The aim is missed by about 4 minutes and 5 CPU-minutes. The way left is the device count of the tune DAC (170 MOS devices and 67 rppd segments, of which 32 MOS devices are select inverters), and the number of devices that the core's extraction produces, both product changes that need their own benches run again. Neither was attempted here.
+In the run of 68a5cdb the CPU time is within 240 CPU-minutes, and the wall time misses 30 minutes by 2.6: signoff starts the runs in the order of the locked rows, so the stretch row's 6 GHz calibration, the most expensive, starts last and runs with most cores idle. The way left is the device count of the tune DAC (170 MOS devices and 67 rppd segments, of which 32 MOS devices are select inverters), and the number of devices that the core's extraction produces, both product changes that need their own benches run again. Neither was attempted here.
