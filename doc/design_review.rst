@@ -155,6 +155,12 @@ The plan was reviewed against the specification before design work began, and a 
      - The Gilbert cell has 340 fF couplings, switch gates on 0.875 VREF, a local tail mirror, the pair's gate bias from a replica, and PMOS bleeds that carry 30 % of the current so that the loads are 1.67 times larger for the same drop. The core was redrawn with the quad and pair side by side over the inner capacitors and the quad's gate bars apart (doc/failures/detector_gain_hot_low.md). With the SB1 bias the whole circuit's swing at the crossing, which drives the switching ports, rose from 0.72 to 0.92 Vpp.
      - detector_gain (locked, every corner, extracted core); detector_gain at ff_hot_low in signoff/crossings.toml; det_gain in signoff/blocks.toml; signoff/core.toml (DRC, LVS, extraction and its planted layout fault).
      - Met with at least 58 % margin at every corner and at the crossing.
+   * - DC1
+     - README: gate-bias settling taken from bias_gen alone; code's validity after a change of band, temperature or supply unstated; phase figures' VREF source unstated.
+     - Minor
+     - README sections 2 and 4 and doc/failures/bias_power_up.md corrected.
+     - None; documents only.
+     - Corrected.
 
 2. Results
 ==========

@@ -17,7 +17,7 @@ ULLIQ is a quadrature LO generator hard macro on IHP SG13G2 for a 2.4 to 5 GHz W
 
 ## 2. Results
 
-The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit 68a5cdb (2026-12-24, 08:17 to 08:50 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus, and ended green. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
+The table below lists every row of the specification's locked limits with the worst figure at each corner. The figures come from one clean-clone run of .ci/run at commit 68a5cdb (2026-12-24, 08:17 to 08:50 UTC), which simulated the core as its extracted layout (capacitance only), every other block from its schematic, and the SAR in Icarus, and ended green. The benches drive VREF through 50 ohm. The search ends on the code below the detector's zero, so the phase error after calibration can lie up to one code step above the detector's zero offset, and a small change of conditions, such as a stiffer VREF source, moves a figure by up to one step. The netlist column names what each row's bench simulated. A dash marks a row that stands at fewer corners.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -95,11 +95,11 @@ The macro's pins are listed below.
 
 ## 4. Operation
 
-While RST_N is low the code is 32, DONE is low and the detector is on. The release of RST_N passes two flip-flops clocked on the falling edge of CLK. The comparator strobes on each rising edge of CLK and resets itself as soon as it has decided, and the SAR takes the decision and applies the next trial code on the following falling edge, so the tune DAC, filter and low-pass get half a clock period to settle. Six decisions follow, MSB first, giving a code k. The sixth capture applies k+1 in place of k, the seventh takes one more decision there and keeps k+1 unless that decision clears it, and at k = 63 the code holds. DONE rises with the seventh capture, about 180 ns after the release (182 ns for a release just after a falling edge). The detector then powers down and the code holds until the next reset.
+While RST_N is low the code is 32, DONE is low and the detector is on. The release of RST_N passes two flip-flops clocked on the falling edge of CLK. The comparator strobes on each rising edge of CLK and resets itself as soon as it has decided, and the SAR takes the decision and applies the next trial code on the following falling edge, so the tune DAC, filter and low-pass get half a clock period to settle. Six decisions follow, MSB first, giving a code k. The sixth capture applies k+1 in place of k, the seventh takes one more decision there and keeps k+1 unless that decision clears it, and at k = 63 the code holds. DONE rises with the seventh capture, about 180 ns after the release (182 ns for a release just after a falling edge). The detector then powers down and the code holds until the next reset. The code holds for the LO frequency, temperature and supply of its search and is not tracked afterwards. After a change of band, or of temperature or supply, RST_N must be pulsed low to calibrate again.
 
 The check of k+1 repeats the last decision at a code that the search has already cleared, either without a code step or one code up from a code whose error has the crossing's sign, so a wrong last decision taken in the settling of a code step is corrected (doc/decision_error.md).
 
-After AVDD and VREF come up, the CML gate bias takes up to 2.3 us to settle, so RST_N must be held low for at least 2.5 us (doc/failures/bias_power_up.md). The LO must be present at least 20 ns before RST_N is released. A final code of 0 or 63 means that the phase error lay outside the trim span, or that the LO was missing for the whole search. An LO that arrives during the search leaves a wrong code that is not railed (Recorded runs outside CI, section 2). No phase noise was simulated, because ngspice has no periodic noise analysis; the comparator's input noise is an estimate from .noise (doc/decision_error.md, section 4).
+After AVDD and VREF come up, RST_N must be held low for at least 2.5 us. The CML gate bias is still settling then, because VG charges the coupling capacitor of every CML gate from the replica branch (doc/failures/bias_power_up.md). The LO must be present at least 20 ns before RST_N is released. A final code of 0 or 63 means that the phase error lay outside the trim span, or that the LO was missing for the whole search. An LO that arrives during the search leaves a wrong code that is not railed (Recorded runs outside CI, section 2). No phase noise was simulated, because ngspice has no periodic noise analysis; the comparator's input noise is an estimate from .noise (doc/decision_error.md, section 4).
 
 ## 5. Use
 
