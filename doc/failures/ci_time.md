@@ -2,7 +2,7 @@
 
 ## 1. What was seen
 
-The clean-clone run of .ci/run at commit 6192ff4 (2026-12-24, /usr/bin/time, empty HOME) took 36.2 minutes of wall time and 263 CPU-minutes (user and system) on the 8-core machine, against the project's aim of 30 minutes and 240 CPU-minutes. The second build's run at commit bf9b9af took 23.3 minutes and 164 CPU-minutes. After the fix below, the run of commit d55609d took 34.1 minutes and 245 CPU-minutes, and the run of 68a5cdb 32.6 minutes and 236 CPU-minutes.
+The clean-clone run of .ci/run at commit 6192ff4 (2026-12-24, /usr/bin/time, empty HOME) took 36.2 minutes of wall time and 263 CPU-minutes (user and system) on the 8-core machine, against the project's aim of 30 minutes and 240 CPU-minutes. The second build's run at commit bf9b9af took 23.3 minutes and 164 CPU-minutes. After the fix below, the run of commit d55609d took 34.1 minutes and 245 CPU-minutes, and the run of 68a5cdb 32.6 minutes and 236 CPU-minutes. The run of ebb6d9a, which changed documents only, took 70.3 minutes and 506 CPU-minutes (user 503.6, system 2.4) and ended green with the same figures.
 
 ## 2. Cause
 
@@ -19,3 +19,5 @@ The filter deck of scripts/model.tcl takes the 1 Tohm node shunt of the whole-ci
 ## 4. What is left
 
 In the run of 68a5cdb the CPU time is within 240 CPU-minutes, and the wall time misses 30 minutes by 2.6: signoff starts the runs in the order of the locked rows, so the stretch row's 6 GHz calibration, the most expensive, starts last and runs with most cores idle. The way left is the device count of the tune DAC (170 MOS devices and 67 rppd segments, of which 32 MOS devices are select inverters), and the number of devices that the core's extraction produces, both product changes that need their own benches run again. Neither was attempted here.
+
+The run of ebb6d9a missed the CPU budget as well, by 266 CPU-minutes, with no change to any circuit or bench. A 40 ns slice of its tt calibration at 3.5 GHz, run alone with ngspice, took 131.4 s of CPU; the same slice of the run of 6192ff4, whose circuit sources differ from it by one text line of xschem/bias_gen.sch, took 61.8 s run four at once (Recorded runs outside CI, section 7). This one comparison points to the machine, which ran each simulation about 2.1 times slower that day; the only remedy in the project is the smaller simulation load of the paragraph above.
