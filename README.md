@@ -139,4 +139,4 @@ One calibration at the typical corner, 3.5 GHz and 0.3 Vpp took 366 s of CPU (`s
 
 The clean-clone run of .ci/run at commit 68a5cdb, in a folder made by mktemp with an empty HOME (`time bash .ci/run`), took 32.6 minutes of wall time and 236 CPU-minutes (user 235.2, system 1.1) on 8 cores. That is within the project's budget of 240 CPU-minutes, with 4 minutes to spare, but over the 30 minutes that budget implies on 8 cores: the runs do not fill all eight cores to the end (doc/failures/ci_time.md). The project's tcltest suite ran once beside it during its first minute. The run of d55609d before it took 34.1 minutes and 245 CPU-minutes, and that of 6192ff4 36.2 minutes and 263 CPU-minutes; the model bench's filter deck, whose operating points had ended in ngspice's transient fallback until d55609d, accounts for most of the difference between the last two, and CPU times on this machine vary between runs. The locked rows hold 25 calibration-length runs and the model bench three more, and the crossing configurations add one. make test runs signoff/ulliq.toml on all cores and the other four configurations on two workers each beside it.
 
-The last clean-clone run, of commit ebb6d9a (2026-12-24, 19:15 to 20:25 UTC, `time bash .ci/run` in a folder made by mktemp with an empty HOME), took 70.3 minutes of wall time and 506 CPU-minutes (user 503.6, system 2.4) on 8 cores: over the budget of 240 CPU-minutes and over 30 minutes, within CI's 120 minutes, and green. Its commit changed documents only, and it gave every figure of section 2 again to the digits shown there. The circuit's sources have not changed since commit 6192ff4 apart from one text line of xschem/bias_gen.sch, and a 40 ns slice of this run's tt calibration at 3.5 GHz, run alone with ngspice, took 131.4 s of CPU against 61.8 s for the same slice of the 6192ff4 run, run four at once (Recorded runs outside CI, section 7), which points to a machine that ran each simulation about 2.1 times slower than in the earlier runs (doc/failures/ci_time.md).
+The last clean-clone run, of commit ebb6d9a (2026-12-24, 19:15 to 20:25 UTC, `time bash .ci/run` in a folder made by mktemp with an empty HOME), took 70.3 minutes of wall time and 506 CPU-minutes (user 503.6, system 2.4) on 8 cores: over the budget of 240 CPU-minutes and over 30 minutes, within CI's 120 minutes, and green. Its commit changed documents only, and it gave the worst figure of every row in section 2 again to the digits shown there; the figures at the other corners were not compared. The circuit's sources have not changed since commit 6192ff4 apart from one text line of xschem/bias_gen.sch, and a 40 ns slice of this run's tt calibration at 3.5 GHz, run alone with ngspice, took 131.4 s of CPU against 61.8 s for the same slice of the 6192ff4 run, run four at once (Recorded runs outside CI, section 7), which points to a machine that ran each simulation about 2.1 times slower than in the earlier runs (doc/failures/ci_time.md).

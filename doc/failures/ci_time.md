@@ -2,7 +2,7 @@
 
 ## 1. What was seen
 
-The clean-clone run of .ci/run at commit 6192ff4 (2026-12-24, /usr/bin/time, empty HOME) took 36.2 minutes of wall time and 263 CPU-minutes (user and system) on the 8-core machine, against the project's aim of 30 minutes and 240 CPU-minutes. The second build's run at commit bf9b9af took 23.3 minutes and 164 CPU-minutes. After the fix below, the run of commit d55609d took 34.1 minutes and 245 CPU-minutes, and the run of 68a5cdb 32.6 minutes and 236 CPU-minutes. The run of ebb6d9a, which changed documents only, took 70.3 minutes and 506 CPU-minutes (user 503.6, system 2.4) and ended green with the same figures.
+The clean-clone run of .ci/run at commit 6192ff4 (2026-12-24, /usr/bin/time, empty HOME) took 36.2 minutes of wall time and 263 CPU-minutes (user and system) on the 8-core machine, against the project's aim of 30 minutes and 240 CPU-minutes. The second build's run at commit bf9b9af took 23.3 minutes and 164 CPU-minutes. After the fix below, the run of commit d55609d took 34.1 minutes and 245 CPU-minutes, and the run of 68a5cdb 32.6 minutes and 236 CPU-minutes. The run of ebb6d9a, which changed documents only, took 70.3 minutes and 506 CPU-minutes (user 503.6, system 2.4) and ended green with the same worst figure in every row.
 
 ## 2. Cause
 
